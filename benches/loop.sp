@@ -1,0 +1,76 @@
+LDO loop gain by Tian's method at fb
+.param iload=1u cload=0
+
+* supply and reference through their source impedances
+vsupply supply 0 {vdd}
+rsupply supply vin 0.5
+vreference reference 0 {vref}
+rreference reference vref 10k
+
+* the four leaves, with the probe between the divider and the core
+xbias vin 0 nbias pbias ncascode pcascode ldo_bias
+xcore vin 0 vref fbamp vout vo2 nbias pbias ncascode pcascode ldo_core
+xmain vin vo2 vout ldo_pass_main
+xdivider vout fbdiv 0 ldo_divider
+vprobe fbamp fbdiv dc 0 ac 0
+iprobe 0 fbdiv dc 0 ac 0
+
+* a current into vout, for the divider's transfer with its real load on fb
+iout 0 vout dc 0 ac 0
+
+* load, resistive so that the operating point is found at any current
+rload vout 0 {1.2/iload}
+cload vout 0 {cload}
+
+.control
+save vout fbamp fbdiv vprobe#branch
+
+* take the operating point from a power-up: sources ramp over 10 us and the
+* circuit runs for 100 us, so the self-biased core starts as it does on silicon
+optran 0 0 0 50n 100u 10u
+op
+let settled = v(vout)
+if abs(settled - 1.2) > 0.024
+  echo "loop: vout $&settled V is not in regulation, no figure"
+  quit 1
+end
+
+* inject a voltage, then a current
+alter @vprobe[acmag] = 1
+ac dec 40 10 100meg
+let vamp = v(fbamp)
+let vdiv = v(fbdiv)
+alter @vprobe[acmag] = 0
+alter @iprobe[acmag] = 1
+ac dec 40 10 100meg
+let iamp = -i(vprobe)
+let idiv = 1 + i(vprobe)
+
+* drive vout alone
+alter @iprobe[acmag] = 0
+alter @iout[acmag] = 1
+ac dec 40 10 100meg
+let divider = v(fbdiv) / v(vout)
+
+* combine the two injections
+let tv = -ac1.vdiv / ac1.vamp
+let ti = ac2.idiv / ac2.iamp
+let loopgain = (tv * ti - 1) / (tv + ti + 2)
+let gain = db(loopgain)
+let phase = 180 / pi * cph(loopgain)
+let ratio = mag(divider)
+let ratiophase = 180 / pi * cph(divider)
+meas ac crossover when gain=0 cross=last
+meas ac phasecross find phase at=crossover
+meas ac dcgain find gain at=10
+meas ac divratio find ratio at=1meg
+meas ac divphase find ratiophase at=1meg
+let pm = 180 + phasecross
+let fc = crossover / 1000
+echo "pm_deg = $&pm"
+echo "crossover_khz = $&fc"
+echo "dc_gain_db = $&dcgain"
+echo "divider_ratio_1mhz = $&divratio"
+echo "divider_phase_1mhz_deg = $&divphase"
+.endc
+.end

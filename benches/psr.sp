@@ -1,0 +1,33 @@
+LDO supply rejection at 10 kHz and 10 mA
+.param cload=0
+
+* supply with the ripple, and the reference
+vsupply supply 0 dc {vdd} ac 1
+rsupply supply vin 0.5
+vreference reference 0 {vref}
+rreference reference vref 10k
+
+.include ../spice/ldo.spice
+xldo vin vout vref 0 ldo
+
+* 10 mA at 1.2 V
+rload vout 0 120
+cload vout 0 {cload}
+
+.control
+save vin vout
+* take the operating point from a power-up: sources ramp over 10 us and the
+* circuit runs for 100 us, so the self-biased core starts as it does on silicon
+optran 0 0 0 50n 100u 10u
+op
+let settled = v(vout)
+if abs(settled - 1.2) > 0.024
+  echo "psr: vout $&settled V is not in regulation, no figure"
+  quit 1
+end
+ac dec 20 100 1meg
+let rejection = db(v(vin) / v(vout))
+meas ac psr find rejection at=10k
+echo "psr_db = $&psr"
+.endc
+.end

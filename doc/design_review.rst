@@ -1,0 +1,156 @@
+Design review
+=============
+
+The plan of the regulator was reviewed before any circuit was drawn, by
+hand calculation against the specification and the locked rows. The table
+keeps each finding with the fix that went into the design and the bench or
+test that shows it closed. Figures are from ``signoff run signoff/ldo.toml``
+of 2026-12-21 on the schematic, except those marked *review run*, which are
+from ``make review`` (``signoff sim`` of the block benches and of the loop
+bench at 10 mA, at all three corners) on the same day.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - Load step 1 uA to 10 mA in 1 us into 100 pF. vo2 rests at VIN and
+       must fall by the main pass threshold before it conducts; at 3 V/us
+       on 5 pF the undershoot exceeds 1.2 V.
+     - blocks load_step_undershoot
+     - Main pass of 700 um with about 1.26 pF of gate, a proportional
+       pull-down boost in ldo_stage2 (replica excess above 1.7 I_ON,
+       mirrored x3), and Cm across the main pass. The 10 V/us target for
+       vo2 is not reached: the block slews at 3.0 V/us at tt and 0.45 V/us
+       at slow_cold, because a x10 boost rang with the pull-up boost.
+       Open at slow_cold.
+     - loadstep bench, ``undershoot_mv``: 378, 438, 388 mV (tt,
+       slow_cold, fast_hot), the slow_cold value in signoff/pending;
+       ``vo2_slew_vus`` 4.9, 3.9, 5.2 V/us; stage2 bench,
+       ``stage2_slew_vus``, review run.
+   * - 2
+     - ffota at 10 mA, tt and fast_hot. A class-A OTA big enough to slew
+       vo2 has a gmf whose own loop crosses near 12 MHz, past the fb pole.
+     - risks phase_margin at 10 mA
+     - Fixed small-signal bias (I_B/2 per follower), gmf 0.24, 0.15 and
+       0.42 uS (tt, slow_cold, fast_hot). Large-signal drive comes from the
+       exponential cross devices and the stage2 boosts, not from standing
+       current.
+     - loop bench at 10 mA: 55.2, 28.5, 65.9 deg, the slow_cold value in
+       signoff/pending (the OTA lags 64 deg at 400 kHz there);
+       ffota bench, ``ffota_gmf_us``, review run.
+   * - 3
+     - Load replica fed into the tail alone starves the output cascode at
+       about 3 mA.
+     - blocks load_regulation, psr and phase_margin at 10 mA
+     - The replica (1/10000 of the main pass on vo2) feeds the tail and
+       both fold sinks equally, so each branch gains half of it.
+     - dcreg bench, ``fold_branch_fb_na`` and ``fold_branch_ref_na`` at
+       10 mA: 423, 487 and 432 nA (tt, slow_cold, fast_hot), against the
+       70 nA that the branches are sized for at light load.
+   * - 4
+     - Start-up at slow_cold, 1.5 V, 100 pF: vout rises at I_tail/Cc and
+       misses 2 % at 50 us.
+     - blocks startup_settling
+     - Error-driven slew boost in ldo_stage1 (a 1:4 detector trips near
+       54 mV of error, x16 into the output fold), weak-inversion bias, and
+       start-up holds on both pass gates so that vout rises from 0 V
+       without overshoot.
+     - startup bench at every corner and both load capacitors:
+       ``settle_pct`` at most 0.024 %, ``overshoot_pct`` at most 1.84 %.
+   * - 5
+     - Release 10 mA to 1 uA at fast_hot: vo2 has only I_B2 to pull it up,
+       so vout climbs toward VIN for tens of microseconds.
+     - risks the regulator's basic function
+     - A proportional pull-up boost in ldo_stage2 (replica deficit below
+       0.2 I_ON, mirrored x25) acts as soon as vo1 rises, and Cm couples a
+       rising vout into vo2. The feedforward OTA alone did not do it (see
+       the design notes). Held by the project row
+       ``load_release_overshoot``. Open at fast_hot.
+     - loadstep bench, ``release_mv``: 302, 300, 564 mV (tt, slow_cold,
+       fast_hot), the fast_hot value in signoff/pending;
+       ``release_settle_us`` recorded.
+   * - 6
+     - A dead regulator passes start-up and load-step rows; one that rings
+       near I_ON passes every row; a DC operating point may find a state
+       that a power-up never reaches.
+     - risks every transient row
+     - Every bench checks that vout is within 2 % of 1.2 V where it takes
+       a settled value and that ripple is under 5 mV before its event, and
+       prints nothing otherwise. Transient benches start from a VIN ramp
+       with every node at 0 V; AC benches take their operating point from
+       a power-up (``optran``). The project row
+       ``phase_margin_transition`` covers 200 uA to 3 mA.
+     - tests/test_benches.py (dead, railed, ringing and incomplete
+       regulators give no figure); the planted fault
+       ``bias_startup_dead`` fails bias_startup at every corner;
+       ``phase_margin_transition`` at least 77.0 deg.
+   * - 7
+     - I_ON follows the bias and falls to about 160 uA at slow_cold, into
+       the 100 uA stability point.
+     - risks phase_margin at 100 uA
+     - Weak-inversion bias, I_ON near 430 uA at tt, and the project row
+       ``threshold_current``.
+     - dcreg bench, ``ion_ua``: 429, 243, 854 uA (tt, slow_cold,
+       fast_hot).
+   * - 8
+     - Output error at tt, 100 uA, 30 samples: the divider at 0.5 um
+       breaks the 2 % budget if the pair has 2.5 mV of sigma.
+     - risks output_error
+     - Input pair of 4 + 4 instances of 4.8 um2; divider at 0.5 um; fold
+       sinks and loads of 32 um2 units, after the first cut with 8 um2
+       sinks gave 0.75 % of sigma.
+     - accuracy bench over 30 samples: -1.41 % to 1.50 % (3 sigma about
+       the mean). The shares of the pair and the divider come with the
+       model, which is not built yet (signoff/pending).
+   * - 9
+     - Divider pole at fb at slow_cold costs 17 to 31 degrees at the
+       heavy-load crossover.
+     - risks phase_margin and psr at 10 mA
+     - cap_cmim across both halves with equal time constants: 150 fF on
+       the top half, 56 fF on the bottom half, which with about 40 fF of
+       amplifier input on fb gives a flat ratio.
+     - loop bench, ``divider_ratio_1mhz`` and
+       ``divider_phase_1mhz_deg`` at 10 mA: 0.495, 0.491, 0.490 and
+       -1.4, -2.6, -1.8 deg (tt, slow_cold, fast_hot), review run.
+
+Changes to the plan during the first cut
+----------------------------------------
+
+The first cut changed the plan in these ways. Each change came from a
+failure recorded in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Run that covers it
+   * - Cm, 1.0 pF from vo2 to vout, added to ldo_core
+     - With a current-sink load, stage2 into vo2 into 100 pF is two
+       integrators, and the step set off a limit cycle near 1 MHz.
+     - loadstep bench (ripple check at 10 mA), loop bench
+   * - Both stage2 boosts proportional; the pull-up boost carries the
+       release
+     - Comparator boosts slammed vo2 and oscillated; the feedforward OTA
+       without positive feedback gives under 1 uA at 200 mV of error.
+     - loadstep bench, stage2 bench
+   * - ldo_ffota without positive feedback and without vo1 scaling
+     - Its positive feedback caused the limit cycle; a fixed bias keeps the
+       pull-up independent of vo1 and costs 70 nA at tt.
+     - loadstep bench, ffota bench
+   * - Start-up holds on vo1 and vo2
+     - vout followed the VIN ramp through the pass devices.
+     - startup bench
+   * - I_ON read as the sub pass current on a 2 mA plateau
+     - A DC sweep of the load does not converge at slow_cold.
+     - dcreg bench

@@ -1,0 +1,87 @@
+* LDO first stage
+.subckt ldo_stage1 vin vss vref fb vo1 cc vo2 nbias pbias ncascode pcascode
+
+* tail, 100 nA
+xtail tail pbias vin vin sg13_hv_pmos w=5u l=4u    $ 2.5 units of pbias, weak inversion so VSD 0.15 V is enough at 1.5 V
+
+* input pair, n-well on the common source
+* four instances a side in common centroid, 4.8 um2 each, 1.45 mV sigma for the pair
+xinf1 foldf fb tail tail sg13_hv_pmos w=4u l=1.2u
+xinf2 foldf fb tail tail sg13_hv_pmos w=4u l=1.2u
+xinf3 foldf fb tail tail sg13_hv_pmos w=4u l=1.2u
+xinf4 foldf fb tail tail sg13_hv_pmos w=4u l=1.2u
+xinr1 cc vref tail tail sg13_hv_pmos w=4u l=1.2u
+xinr2 cc vref tail tail sg13_hv_pmos w=4u l=1.2u
+xinr3 cc vref tail tail sg13_hv_pmos w=4u l=1.2u
+xinr4 cc vref tail tail sg13_hv_pmos w=4u l=1.2u
+
+* fold sinks, 120 nA each as three copies of nbias at the unit's W/L
+* separate instances of 32 um2, so each draws its own mismatch; the hv NMOS
+* has 7 mV um of VT mismatch, and these sinks set most of the stage's offset
+xsinkf1 foldf nbias vss vss sg13_hv_nmos w=4u l=8u
+xsinkf2 foldf nbias vss vss sg13_hv_nmos w=4u l=8u
+xsinkf3 foldf nbias vss vss sg13_hv_nmos w=4u l=8u
+xsinkr1 cc nbias vss vss sg13_hv_nmos w=4u l=8u
+xsinkr2 cc nbias vss vss sg13_hv_nmos w=4u l=8u
+xsinkr3 cc nbias vss vss sg13_hv_nmos w=4u l=8u
+
+* NMOS cascodes, 70 nA at the unit density of ncascode
+xcasnf mirror ncascode foldf vss sg13_hv_nmos w=3.5u l=4u
+xcasnr vo1 ncascode cc vss sg13_hv_nmos w=3.5u l=4u
+
+* PMOS cascode mirror load, wide swing so vo1 reaches VIN - 0.3 V
+* three 32 um2 instances a side for matching
+xloadf1 topf mirror vin vin sg13_hv_pmos w=4u l=8u
+xloadf2 topf mirror vin vin sg13_hv_pmos w=4u l=8u
+xloadf3 topf mirror vin vin sg13_hv_pmos w=4u l=8u
+xloadr1 topr mirror vin vin sg13_hv_pmos w=4u l=8u
+xloadr2 topr mirror vin vin sg13_hv_pmos w=4u l=8u
+xloadr3 topr mirror vin vin sg13_hv_pmos w=4u l=8u
+xcaspf mirror pcascode topf vin sg13_hv_pmos w=3.5u l=4u    $ unit density of pcascode at 70 nA
+xcaspr vo1 pcascode topr vin sg13_hv_pmos w=3.5u l=4u
+
+* load replica, 1/10000 of the main pass on vo2
+* its current is added to the tail and to both fold sinks, so gm1 and the
+* cascode branches grow with the load
+xrep repd vo2 vin vin sg13_hv_pmos w=0.7u l=4u    $ W/L 0.175 against 700u/0.4u
+xrepd repd repd vss vss sg13_hv_nmos w=8u l=2u    $ wide so the copies stay saturated at 1 uA on a 0.2 V fold node
+xrepf foldf repd vss vss sg13_hv_nmos w=8u l=2u
+xrepr cc repd vss vss sg13_hv_nmos w=8u l=2u
+xrept reptail repd vss vss sg13_hv_nmos w=8u l=2u
+xreptd reptail reptail vin vin sg13_hv_pmos w=8u l=2u
+xreptm tail reptail vin vin sg13_hv_pmos w=8u l=2u
+
+* start-up slew boost
+* a 1:4 pair trips near 54 mV of error, when fb is far below vref; the excess
+* over 10 nA is mirrored x16 into the output fold, which raises the slew of
+* vout over Cc during start-up and idles at zero in regulation
+xbtail btail pbias vin vin sg13_hv_pmos w=1u l=4u    $ 20 nA, half a unit
+xbfb bsense fb btail btail sg13_hv_pmos w=1u l=2u
+xbref vss vref btail btail sg13_hv_pmos w=4u l=2u    $ 4x the fb side sets the 54 mV threshold
+xbsink bsense nbias vss vss sg13_hv_nmos w=0.5u l=4u    $ 10 nA, half the detector tail
+xbdiode bsense bsense vss vss sg13_hv_nmos w=1u l=4u
+xboost cc bsense vss vss sg13_hv_nmos w=16u l=4u    $ x16 of the diode
+
+* start-up hold
+* Until the bias is alive, hold sits low and both pass gates are pulled to
+* vin, so vout cannot follow the VIN ramp. Once pbias conducts, hold rises
+* and the loop brings vout up through the sub pass at its slew rate.
+xholdup hold pbias vin vin sg13_hv_pmos w=0.5u l=4u    $ 10 nA copy once the bias is alive
+xholdleak hold vss vss vss sg13_hv_nmos w=0.3u l=0.45u    $ off, pA leak, keeps hold low while the bias is dead
+xholdcap hold vss cap_cmim w=5u l=5u    $ 37 fF against coupling from the VIN ramp
+xholdvo1 vo1 hold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coupling of Cc as VIN ramps
+
+* The main pass gate is held for about 15 us more, because the feedforward
+* OTA would otherwise pull vo2 down while fb is still far below vref and vout
+* would follow VIN through the main pass.
+xmainholdup mainhold pbias vin vin sg13_hv_pmos w=0.5u l=4u    $ 10 nA copy
+xmainholdleak mainhold vss vss vss sg13_hv_nmos w=0.3u l=0.45u
+xmainholdcap mainhold vss cap_cmim w=10u l=10u    $ 150 fF, about 1 V in 15 us at tt
+xholdvo2 vo2 mainhold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coupling of Cm as VIN ramps
+
+* wire loads
+xwtail tail vss cparasitic c=8f
+xwfoldf foldf vss cparasitic c=5f
+xwmirror mirror vss cparasitic c=5f
+xwrepd repd vss cparasitic c=3f
+.ends

@@ -1,0 +1,143 @@
+"""Benches against test circuits with known figures."""
+
+import cmath
+import math
+import re
+import shutil
+import subprocess
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURES = {
+    "quiescent": ["iq_ua", "ignd_ua"],
+    "loop": ["pm_deg", "crossover_khz"],
+    "loadstep": ["undershoot_mv", "settle_pct", "release_mv", "release_settle_us", "vo2_slew_vus"],
+    "dcreg": ["loadreg_mv", "error_pct", "ion_ua", "fold_branch_fb_na", "fold_branch_ref_na"],
+    "psr": ["psr_db"],
+    "accuracy": ["error_pct"],
+    "startup": ["settle_pct", "overshoot_pct"],
+}
+BENCHES = list(FIGURES)
+TRANSIENT = ["quiescent", "loadstep", "accuracy", "startup"]
+FIGURE = re.compile(r"^(\w+) *= *(\S+)$")
+
+
+def simulate(case, benches, accepted=False):
+    """Run the benches on a test circuit at tt, and return {bench: {figure: value}}.
+
+    A bench that stopped before its deck ran has no log and no figure. With
+    accepted, every bench must also have passed signoff's own reading of its run."""
+    if not shutil.which("signoff"):
+        raise RuntimeError("signoff is not on PATH")
+    config = f"tests/cases/{case}.toml"
+    print(f"  simulating {case}: {' '.join(benches)}", flush=True)
+    done = subprocess.run(["signoff", "sim", config, *benches, "--corner", "tt"], cwd=ROOT,
+                          capture_output=True, text=True, timeout=1800)
+    if done.returncode not in (0, 1):
+        raise RuntimeError(f"signoff sim {config} ended with {done.returncode}: {done.stderr[-2000:]}")
+    folder = ROOT / "build" / "signoff" / f"{case}.sim.{'+'.join(benches)}" / "spec"
+    figures = {}
+    for bench in benches:
+        logs = list((folder / bench).glob("*/run.log"))
+        if len(logs) > 1:
+            raise RuntimeError(f"{case}: expected one run of {bench}, found {len(logs)} in {folder}")
+        if not logs and f"{bench} tt:" not in done.stdout:
+            raise RuntimeError(f"{case}: signoff reported nothing for {bench}: {done.stdout[-2000:]}")
+        if accepted:
+            summary = re.search(rf"^{bench} tt: (.*)$", done.stdout, re.M)
+            if not summary or re.search(r"ngspice|measure|no line|exactly", summary[1]):
+                raise RuntimeError(f"{case}: signoff did not accept the run of {bench}: {summary and summary[1]}")
+        figures[bench] = {}
+        for line in logs[0].read_text(errors="replace").splitlines() if logs else []:
+            match = FIGURE.match(line.strip())
+            if match and match[1] in FIGURES[bench]:
+                figures[bench][match[1]] = float(match[2])
+    return figures
+
+
+def two_pole_margin():
+    """Phase margin of the loop in tests/cases/twopole.spice, from its transfer function."""
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        first = 1 / (1 / 100e3 + s * 100e-12)
+        bottom = 1 / (1 / 10e3 + s * 1e-12)
+        second = 1 / (1 / 10e3 + s * 10e-12 + 1 / (10e3 + bottom))
+        return 1e-3 * first * 1e-3 * second * bottom / (10e3 + bottom)
+
+    low, high = 1e3, 1e9
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
+    return 180 + math.degrees(cmath.phase(gain(low)))
+
+
+class KnownFigures(unittest.TestCase):
+    """Each bench prints the figure that a circuit with a known answer must give."""
+
+    def test_ideal_regulator(self):
+        figures = simulate("ideal", ["quiescent", "loadstep", "dcreg", "psr", "accuracy", "startup"], accepted=True)
+        # 1 uA of bias plus 1.21 V over the 3 Mohm divider
+        self.assertAlmostEqual(figures["quiescent"]["iq_ua"], 1.0 + 1.21 / 3.0, delta=0.02)
+        self.assertAlmostEqual(figures["quiescent"]["ignd_ua"], 1.0 + 1.19 / 3.0, delta=0.02)
+        # 2 ohm at 10 mA, plus the 0.1 mV ripple
+        self.assertAlmostEqual(figures["loadstep"]["undershoot_mv"], 20.1, delta=0.3)
+        self.assertLess(figures["loadstep"]["settle_pct"], 0.05)
+        self.assertLess(abs(figures["loadstep"]["release_mv"]), 0.5)
+        self.assertAlmostEqual(figures["dcreg"]["loadreg_mv"], 20.05, delta=0.1)
+        # the worst error is at light load here, +10.2 mV
+        self.assertAlmostEqual(figures["dcreg"]["error_pct"], 0.85, delta=0.01)
+        # the main pass stand-in carries a fixed 100 uA of the 2 mA plateau
+        self.assertAlmostEqual(figures["dcreg"]["ion_ua"], 1900, delta=5)
+        # 0.01 of vin, divided by 2 ohm into the 120 ohm load
+        self.assertAlmostEqual(figures["psr"]["psr_db"], 40 + 20 * math.log10(122 / 120), delta=0.02)
+        # signed: the output sits above 1.2 V
+        self.assertAlmostEqual(figures["accuracy"]["error_pct"], 0.833, delta=0.01)
+        self.assertLess(figures["startup"]["settle_pct"], 0.05)
+        self.assertLess(figures["startup"]["overshoot_pct"], 0.05)
+
+    def test_low_regulator(self):
+        figures = simulate("low", ["dcreg", "accuracy"], accepted=True)
+        # the worst error is at full load here, -11 mV
+        self.assertAlmostEqual(figures["dcreg"]["error_pct"], 0.917, delta=0.01)
+        self.assertAlmostEqual(figures["dcreg"]["loadreg_mv"], 10.05, delta=0.1)
+        self.assertAlmostEqual(figures["accuracy"]["error_pct"], -0.092, delta=0.01)
+
+    def test_overshoot_and_dip(self):
+        bump = simulate("bump", ["startup"], accepted=True)["startup"]
+        dip = simulate("dip", ["startup"], accepted=True)["startup"]
+        share = 0.09 / 1.21 * 100
+        self.assertAlmostEqual(bump["overshoot_pct"], share, delta=0.05)
+        self.assertAlmostEqual(bump["settle_pct"], share, delta=0.05)
+        self.assertLess(dip["overshoot_pct"], 0.05)
+        self.assertAlmostEqual(dip["settle_pct"], share, delta=0.05)
+
+    def test_two_pole_loop(self):
+        figures = simulate("twopole", ["loop"], accepted=True)["loop"]
+        self.assertAlmostEqual(figures["pm_deg"], two_pole_margin(), delta=0.3)
+
+
+class BrokenRegulators(unittest.TestCase):
+    """A dead, railed, ringing or incomplete regulator gives no figure."""
+
+    def assert_silent(self, case, benches):
+        figures = simulate(case, benches)
+        for bench in benches:
+            with self.subTest(case=case, bench=bench):
+                self.assertEqual(figures[bench], {})
+
+    def test_dead(self):
+        self.assert_silent("dead", BENCHES)
+
+    def test_railed(self):
+        self.assert_silent("railed", BENCHES)
+
+    def test_ringing(self):
+        self.assert_silent("ringing", TRANSIENT)
+
+    def test_missing_divider(self):
+        self.assert_silent("missing", ["loadstep", "dcreg"])
+
+
+if __name__ == "__main__":
+    unittest.main(verbosity=2)
