@@ -154,3 +154,70 @@ failure recorded in the design notes.
    * - I_ON read as the sub pass current on a 2 mA plateau
      - A DC sweep of the load does not converge at slow_cold.
      - dcreg bench
+
+Review of the changes
+---------------------
+
+The changes above were reviewed in the same way, by hand calculation and
+single-device checks of the kit's models, against the specification and
+the rows, without the project's netlists or runs. The reviewer's figures
+are estimates from a linear or behavioural model unless the table says
+otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - Load step at slow_cold, 100 pF. vo1 at its floor lets the sub pass
+       carry only 1.5 to 1.8 mA, so the main pass must conduct within about
+       150 ns. With Cm, about 1.6 pC must leave vo2 for 1 mA, and the
+       pull-down gives at most about 5 uA, so vo2 falls at about 2.2 V/us.
+       Estimated undershoot 540 mV.
+     - blocks load_step_undershoot
+     - Not fixed in this cut. Double the pull-down at slow_cold or trip it
+       earlier than 1.7 I_ON, and rerun the ringing check. Listed in
+       signoff/pending.
+     - loadstep bench: 438 mV measured at slow_cold; stage2 bench,
+       ``stage2_slew_vus`` 0.45 V/us at slow_cold, review run.
+   * - R2
+     - Output error at tt: with 32 um2 sinks the estimate is 2.3 mV of
+       sigma at fb from the current sources, 3.07 mV in all, and 1.87 % for
+       3 sigma plus 4 mV of systematic error; a 30-sample run would fail
+       about one time in four.
+     - risks output_error
+     - None yet. The 30-sample run measured -1.41 % to 1.50 %, below the
+       estimate. Larger sinks (3 x 8/16 um) are the fix if a later run
+       misses.
+     - accuracy bench over 30 samples.
+   * - R3
+     - The feedforward zero gm1 gm2 / (C1 gmf) sits near 60 MHz at tt with
+       gmf of 0.24 uS, about 100 times the 10 mA crossover; setting gmf to
+       zero moves the phase margin by less than 1 degree. Stability at
+       heavy load comes from Cm and the sub pass path, so the feedforward
+       path does not yet do what the technique intends.
+     - no row; the technique of the specification
+     - Not fixed in this cut. Raise gmf about tenfold (its own path crosses
+       at only 19 to 32 kHz) and print the phase margin with the OTA
+       disabled. Listed in signoff/pending.
+     - loop bench at 10 mA (to be extended).
+   * - R4
+     - Heavy load at power-up, slow_cold: the vo2 hold is a timer of about
+       25 us after the bias comes alive, and only the sub pass (1.8 mA at
+       most) feeds the load until then, so a 10 mA load holds vout near
+       0 V until about 33 us.
+     - minor, no row
+     - None yet. Release the hold when fb comes within about 100 mV of
+       vref, or state the behaviour in the datasheet.
+     - none yet.
+
+Checked with no fault found in the review of the changes: light-load
+stability with Cm, phase margin from 200 uA to 10 mA, release overshoot at
+slow_cold and tt, I_ON spread, quiescent current, input pair mismatch, the
+main pass at slow_cold (10 mA needs vo2 at 0.15 V or below, little margin),
+start-up timing at slow_cold, and brown-out at 1 uA.

@@ -1,7 +1,7 @@
 * LDO feedback divider
 .subckt ldo_divider vout fb vss
-* rhigh at 0.5 um, 16 unit segments of 188 kohm, interleaved in layout
-* 3.0 Mohm in all at typical, 0.4 uA from 1.2 V
+* rhigh at 0.5 um, 16 unit segments of 185 kohm, interleaved in layout
+* 2.96 Mohm in all at typical, 0.41 uA from 1.2 V
 xrt1 vout t1 vss rhigh w=0.5u l=57u
 xrt2 t1 t2 vss rhigh w=0.5u l=57u
 xrt3 t2 t3 vss rhigh w=0.5u l=57u
@@ -20,7 +20,7 @@ xrb7 b6 b7 vss rhigh w=0.5u l=57u
 xrb8 b7 vss vss rhigh w=0.5u l=57u
 
 * equal time constants on both halves
-* the bottom cap is short by the load on fb (amplifier gates and wire, about 60 fF)
+* the bottom cap is short by the amplifier inputs on fb, about 45 fF
 xct vout fb cap_cmim w=10u l=10u    $ 150 fF
 xcb fb vss cap_cmim w=6.1u l=6.1u    $ 56 fF
 
