@@ -35,6 +35,14 @@ if abs(settled - 1.2) > 0.024
   quit 1
 end
 
+* run on from the operating point, to refuse one that rings
+tran 20n 20u
+meas tran ripple pp v(vout) from=5u to=20u
+if ripple > 5m
+  echo "loop: vout rings by $&ripple V at the operating point, no figure"
+  quit 1
+end
+
 * inject a voltage, then a current
 alter @vprobe[acmag] = 1
 ac dec 40 10 100meg

@@ -25,6 +25,14 @@ if abs(settled - 1.2) > 0.024
   echo "psr: vout $&settled V is not in regulation, no figure"
   quit 1
 end
+
+* run on from the operating point, to refuse one that rings
+tran 20n 20u
+meas tran ripple pp v(vout) from=5u to=20u
+if ripple > 5m
+  echo "psr: vout rings by $&ripple V at the operating point, no figure"
+  quit 1
+end
 ac dec 20 100 1meg
 let rejection = db(v(vin) / v(vout))
 meas ac psr find rejection at=10k

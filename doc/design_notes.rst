@@ -88,7 +88,9 @@ dead state with vout at -8 V. The AC benches (loop and psr) now take their
 operating point from a power-up with ``optran 0 0 0 50n 100u 10u``: the
 sources ramp over 10 us and the circuit runs for 100 us from 0 V, which is
 how the self-biased core starts on silicon. They check that vout is in
-regulation before they print a figure. signoff notes these runs as
+regulation, and run 20 us on from the operating point to check that it does
+not ring, before they print a figure, because an AC analysis alone cannot
+see an oscillation. signoff notes these runs as
 operating points found by the transient fallback, which is intended here.
 
 The transient benches first used the same power-up, but in two of thirty

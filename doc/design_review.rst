@@ -87,7 +87,8 @@ Findings of the plan review
        a settled value and that ripple is under 5 mV before its event, and
        prints nothing otherwise. Transient benches start from a VIN ramp
        with every node at 0 V; AC benches take their operating point from
-       a power-up (``optran``). The project row
+       a power-up (``optran``), then run 20 us on from it and refuse a
+       ripple over 5 mV. The project row
        ``phase_margin_transition`` covers 200 uA to 3 mA.
      - tests/test_benches.py (dead, railed, ringing and incomplete
        regulators give no figure); the planted fault

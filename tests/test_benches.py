@@ -19,7 +19,6 @@ FIGURES = {
     "startup": ["settle_pct", "overshoot_pct"],
 }
 BENCHES = list(FIGURES)
-TRANSIENT = ["quiescent", "loadstep", "accuracy", "startup"]
 FIGURE = re.compile(r"^(\w+) *= *(\S+)$")
 
 
@@ -133,7 +132,7 @@ class BrokenRegulators(unittest.TestCase):
         self.assert_silent("railed", BENCHES)
 
     def test_ringing(self):
-        self.assert_silent("ringing", TRANSIENT)
+        self.assert_silent("ringing", BENCHES)
 
     def test_missing_divider(self):
         self.assert_silent("missing", ["loadstep", "dcreg"])

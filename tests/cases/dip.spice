@@ -1,11 +1,4 @@
 * Regulator that dips to 1.12 V from 10 us to 60 us
-.subckt ldo_bias vin vss nbias pbias ncascode pcascode
-rbias vin vss 1.8meg
-rnbias nbias vss 1meg
-rpbias pbias vss 1meg
-rncascode ncascode vss 1meg
-rpcascode pcascode vss 1meg
-.ends
 
 .subckt ldo_core vin vss vref fb vout vo2 nbias pbias ncascode pcascode
 etarget target vss vol='1.21 - 0.09 * (time > 10u) * (time < 60u) + 0.1m * sin(6.2832e6 * time)'
@@ -19,15 +12,4 @@ xstage1 vref vss ldo_test_cascodes
 
 .subckt ldo_pass_main vin vo2 vout
 rmain vin vout 1e12
-.ends
-
-.subckt ldo_divider vout fb vss
-rtop vout fb 1.5meg
-rbottom fb vss 1.5meg
-.ends
-
-* cascodes under the names that dcreg probes, a few nA from vref
-.subckt ldo_test_cascodes vref vss
-xcasnf vref vref vss vss sg13_hv_nmos w=0.3u l=10u
-xcasnr vref vref vss vss sg13_hv_nmos w=0.3u l=10u
 .ends

@@ -2,13 +2,6 @@
 * vout is 1.199 V + 0.01 (vin - 1.8 V) with 0.1 mV of 1 MHz ripple, behind 1 ohm.
 * vin supplies the output current, the main pass path carries a fixed 100 uA
 * and the bias draws 1 uA.
-.subckt ldo_bias vin vss nbias pbias ncascode pcascode
-rbias vin vss 1.8meg
-rnbias nbias vss 1meg
-rpbias pbias vss 1meg
-rncascode ncascode vss 1meg
-rpcascode pcascode vss 1meg
-.ends
 
 .subckt ldo_core vin vss vref fb vout vo2 nbias pbias ncascode pcascode
 etarget target vss vol='1.199 + 0.01 * (v(vin, vss) - 1.8) + 0.1m * sin(6.2832e6 * time)'
@@ -22,15 +15,4 @@ xstage1 vref vss ldo_test_cascodes
 
 .subckt ldo_pass_main vin vo2 vout
 imain vin vout pwl(0 100u 1 100u)
-.ends
-
-.subckt ldo_divider vout fb vss
-rtop vout fb 1.5meg
-rbottom fb vss 1.5meg
-.ends
-
-* cascodes under the names that dcreg probes, a few nA from vref
-.subckt ldo_test_cascodes vref vss
-xcasnf vref vref vss vss sg13_hv_nmos w=0.3u l=10u
-xcasnr vref vref vss vss sg13_hv_nmos w=0.3u l=10u
 .ends

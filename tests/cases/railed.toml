@@ -2,4 +2,4 @@ include = "tests/cases/common.toml"
 
 [library]
 cells = ["ldo_bias", "ldo_core", "ldo_pass_main", "ldo_divider"]
-schematic = "tests/cases/railed.spice"
+schematic = ["tests/cases/railed.spice", "tests/cases/parts.spice", "tests/cases/divider.spice"]

@@ -2,4 +2,4 @@ include = "tests/cases/common.toml"
 
 [library]
 cells = ["ldo_bias", "ldo_core", "ldo_pass_main", "ldo_divider"]
-schematic = "tests/cases/twopole.spice"
+schematic = ["tests/cases/twopole.spice", "tests/cases/parts.spice"]
