@@ -16,7 +16,7 @@ cload vout 0 100p
 
 .control
 save vout
-tran 10n 80u uic
+tran 10n 80u 0 50n uic
 meas tran settled avg v(vout) from=60u to=80u
 meas tran ripple pp v(vout) from=60u to=80u
 if abs(settled - 1.2) > 0.024 or ripple > 5m

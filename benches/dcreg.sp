@@ -24,7 +24,7 @@ cload vout 0 100p
 save vout vmain#branch vload#branch
 save @n.xcore.xstage1.xcasnf.nsg13_hv_nmos[ids] @n.xcore.xstage1.xcasnr.nsg13_hv_nmos[ids]
 
-tran 10n 192u uic
+tran 10n 192u 0 50n uic
 
 * settled output at the end of each plateau
 let plateau = vector(7)

@@ -16,7 +16,7 @@ cload vout 0 {cload}
 
 .control
 save vout vsupply#branch
-tran 5n 160u uic
+tran 5n 160u 0 20n uic
 
 * check regulation and ripple in both windows
 meas tran idle avg v(vout) from=70u to=100u
@@ -34,7 +34,9 @@ meas tran iidle avg isupply from=70u to=100u
 meas tran iheavy avg isupply from=140u to=160u
 let iq = iidle * 1e6
 let ignd = (iheavy - 10m) * 1e6
+let rippleworst = max(idleripple, heavyripple) * 1000
 echo "iq_ua = $&iq"
 echo "ignd_ua = $&ignd"
+echo "ripple_mv = $&rippleworst"
 .endc
 .end

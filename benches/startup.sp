@@ -1,5 +1,5 @@
-LDO start-up from a 10 us VIN ramp at 1 uA
-.param cload=0
+LDO start-up from a 10 us VIN ramp
+.param cload=0 rload=1.2meg
 
 * VIN ramps from 0 V, every node starts at 0 V
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -10,13 +10,14 @@ rreference reference vref 10k
 .include ../spice/ldo.spice
 xldo vin vout vref 0 ldo
 
-* 1 uA at 1.2 V, as a resistor so that the load cannot pull vout below 0 V
-rload vout 0 1.2meg
+* load as a resistor, 1.2 Mohm for 1 uA or 120 ohm for 10 mA, so that it
+* cannot pull vout below 0 V while the pass gates are held
+rload vout 0 {rload}
 cload vout 0 {cload}
 
 .control
 save vout
-tran 5n 120u uic
+tran 5n 120u 0 20n uic
 
 * settled value at the end
 meas tran settled avg v(vout) from=100u to=120u
