@@ -3,7 +3,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := quiescent loop loadstep dcreg psr accuracy startup biasstart
 BLOCKS := ffota stage2
 
-.PHONY: sim review test tests signoff pending clean
+CROSSINGS := ss_hot_low ss_cold_high ff_cold_high ff_hot_low sf fs tt_rwcs_cbcs tt_rbcs_cwcs
+
+.PHONY: sim review crossings test tests signoff pending clean
 
 # Run every bench at the typical corner and print the figures
 sim:
@@ -13,6 +15,16 @@ sim:
 review:
 	signoff sim signoff/ldo.toml $(BLOCKS) --corner tt,slow_cold,fast_hot
 	signoff sim signoff/ldo.toml loop --corner tt,slow_cold,fast_hot --at iload=1e-2 --at cload=0,1e-10
+
+# Run every bench once at each crossing of the ranges and record the figures
+crossings:
+	mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  echo "crossing $$corner"; \
+	  signoff sim benches/crossings.toml $(BENCHES) --corner $$corner --samples 0 > build/crossings/$$corner.log 2>&1; \
+	  cp build/signoff/crossings.sim.*/spec/table.md build/crossings/$$corner.md || exit 1; \
+	done
+	python3 benches/crossings_record.py build/crossings doc/crossings.md
 
 # Run what CI runs
 test: tests signoff pending

@@ -1,5 +1,5 @@
 * LDO first stage
-.subckt ldo_stage1 vin vss vref fb vo1 cc vo2 nbias pbias ncascode pcascode
+.subckt ldo_stage1 vin vss vref fb vo1 cc vo2 release nbias pbias ncascode pcascode
 
 * tail, 100 nA
 xtail tail pbias vin vin sg13_hv_pmos w=5u l=4u    $ 2.5 units of pbias, weak inversion so VSD 0.15 V is enough at 1.5 V
@@ -16,14 +16,14 @@ xinr3 cc vref tail tail sg13_hv_pmos w=4u l=1.2u
 xinr4 cc vref tail tail sg13_hv_pmos w=4u l=1.2u
 
 * fold sinks, 120 nA each as three copies of nbias at the unit's W/L
-* separate instances of 32 um2, so each draws its own mismatch; the hv NMOS
+* separate instances of 128 um2, so each draws its own mismatch; the hv NMOS
 * has 7 mV um of VT mismatch, and these sinks set most of the stage's offset
-xsinkf1 foldf nbias vss vss sg13_hv_nmos w=4u l=8u
-xsinkf2 foldf nbias vss vss sg13_hv_nmos w=4u l=8u
-xsinkf3 foldf nbias vss vss sg13_hv_nmos w=4u l=8u
-xsinkr1 cc nbias vss vss sg13_hv_nmos w=4u l=8u
-xsinkr2 cc nbias vss vss sg13_hv_nmos w=4u l=8u
-xsinkr3 cc nbias vss vss sg13_hv_nmos w=4u l=8u
+xsinkf1 foldf nbias vss vss sg13_hv_nmos w=8u l=16u
+xsinkf2 foldf nbias vss vss sg13_hv_nmos w=8u l=16u
+xsinkf3 foldf nbias vss vss sg13_hv_nmos w=8u l=16u
+xsinkr1 cc nbias vss vss sg13_hv_nmos w=8u l=16u
+xsinkr2 cc nbias vss vss sg13_hv_nmos w=8u l=16u
+xsinkr3 cc nbias vss vss sg13_hv_nmos w=8u l=16u
 
 * NMOS cascodes, 70 nA at the unit density of ncascode
 xcasnf mirror ncascode foldf vss sg13_hv_nmos w=3.5u l=4u
@@ -71,13 +71,19 @@ xholdleak hold vss vss vss sg13_hv_nmos w=0.3u l=0.45u    $ off, pA leak, keeps 
 xholdcap hold vss cap_cmim w=5u l=5u    $ 37 fF against coupling from the VIN ramp
 xholdvo1 vo1 hold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coupling of Cc as VIN ramps
 
-* The main pass gate is held for about 15 us more, because the feedforward
-* OTA would otherwise pull vo2 down while fb is still far below vref and vout
-* would follow VIN through the main pass.
-xmainholdup mainhold pbias vin vin sg13_hv_pmos w=0.5u l=4u    $ 10 nA copy
-xmainholdleak mainhold vss vss vss sg13_hv_nmos w=0.3u l=0.45u
-xmainholdcap mainhold vss cap_cmim w=10u l=10u    $ 150 fF, about 1 V in 15 us at tt
-xholdvo2 vo2 mainhold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coupling of Cm as VIN ramps
+xholdvo2 vo2 hold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coupling of Cm as VIN ramps
+
+* release slew boost
+* A 1:4 pair trips near 50 mV of error with fb above vref. The excess over
+* I_B/2 sits on the diode release, which ldo_discharge mirrors into its
+* sink on vout, and is mirrored x32 into the fold here, so the mirror lifts
+* vo1 harder and vout can fall at (I_tail + I_boost)/Cc. It idles at zero.
+xrtail rtail pbias vin vin sg13_hv_pmos w=2u l=4u    $ I_B, one unit
+xrref release vref rtail rtail sg13_hv_pmos w=1u l=2u
+xrfb vss fb rtail rtail sg13_hv_pmos w=4u l=2u    $ 4x the vref side sets the 50 mV threshold
+xrsink release nbias vss vss sg13_hv_nmos w=1u l=4u    $ I_B/2
+xrdiode release release vss vss sg13_hv_nmos w=0.5u l=0.4u    $ short, so the small release node moves quickly
+xrboost foldf release vss vss sg13_hv_nmos w=16u l=0.4u ng=2    $ x32 of the diode
 
 * wire loads
 xwtail tail vss cparasitic c=8f

@@ -10,9 +10,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = {
-    "quiescent": ["iq_ua", "ignd_ua"],
+    "quiescent": ["iq_ua", "ignd_ua", "ripple_mv"],
     "loop": ["pm_deg", "crossover_khz"],
-    "loadstep": ["undershoot_mv", "settle_pct", "release_mv", "release_settle_us", "vo2_slew_vus"],
+    "loadstep": ["undershoot_mv", "step_overshoot_mv", "settle_pct", "release_mv", "release_settle_pct",
+                 "release_settle_us", "vo2_slew_vus"],
     "dcreg": ["loadreg_mv", "error_pct", "ion_ua", "fold_branch_fb_na", "fold_branch_ref_na"],
     "psr": ["psr_db"],
     "accuracy": ["error_pct"],
@@ -79,10 +80,15 @@ class KnownFigures(unittest.TestCase):
         # 1 uA of bias plus 1.21 V over the 3 Mohm divider
         self.assertAlmostEqual(figures["quiescent"]["iq_ua"], 1.0 + 1.21 / 3.0, delta=0.02)
         self.assertAlmostEqual(figures["quiescent"]["ignd_ua"], 1.0 + 1.19 / 3.0, delta=0.02)
-        # 2 ohm at 10 mA, plus the 0.1 mV ripple
+        # 0.1 mV of sine is 0.2 mV from peak to peak
+        self.assertAlmostEqual(figures["quiescent"]["ripple_mv"], 0.2, delta=0.02)
+        # 2 ohm at 10 mA, plus the 0.1 mV ripple, down on the step and back up
+        # above the 10 mA level before it
         self.assertAlmostEqual(figures["loadstep"]["undershoot_mv"], 20.1, delta=0.3)
+        self.assertAlmostEqual(figures["loadstep"]["step_overshoot_mv"], 20.1, delta=0.3)
         self.assertLess(figures["loadstep"]["settle_pct"], 0.05)
         self.assertLess(abs(figures["loadstep"]["release_mv"]), 0.5)
+        self.assertLess(figures["loadstep"]["release_settle_pct"], 0.05)
         self.assertAlmostEqual(figures["dcreg"]["loadreg_mv"], 20.05, delta=0.1)
         # the worst error is at light load here, +10.2 mV
         self.assertAlmostEqual(figures["dcreg"]["error_pct"], 0.85, delta=0.01)
@@ -110,6 +116,15 @@ class KnownFigures(unittest.TestCase):
         self.assertAlmostEqual(bump["settle_pct"], share, delta=0.05)
         self.assertLess(dip["overshoot_pct"], 0.05)
         self.assertAlmostEqual(dip["settle_pct"], share, delta=0.05)
+
+    def test_release_tail(self):
+        figures = simulate("tail", ["loadstep"], accepted=True)["loadstep"]
+        # 50 mV decaying with 5 us from the end of the release edge at 121 us:
+        # 8.3 mV and the 0.1 mV ripple are left at 130 us, and the output is
+        # back within 12 mV 8.1 us after the edge began
+        self.assertAlmostEqual(figures["release_mv"], 50.1, delta=0.3)
+        self.assertAlmostEqual(figures["release_settle_pct"], (50 * math.exp(-1.8) + 0.1) / 1.21 / 10, delta=0.01)
+        self.assertAlmostEqual(figures["release_settle_us"], 1 + 5 * math.log(50 / 12), delta=0.15)
 
     def test_two_pole_loop(self):
         figures = simulate("twopole", ["loop"], accepted=True)["loop"]

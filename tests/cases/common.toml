@@ -12,7 +12,7 @@ temp = 27
 params = {vref = 0.6}
 
 [spice]
-options = "method=gear reltol=1e-4"
+options = "method=gear reltol=1e-4 trtol=1"
 
 [[bench]]
 name = "quiescent"

@@ -1,0 +1,33 @@
+* LDO release discharge
+.subckt ldo_discharge vin vss vo1 vout release nbias
+
+* sink driven by the release detector
+* Mirrors the detector's excess x16, x8 and x16, about 20 uA at tt once fb
+* is well above vref. It is off in regulation, because the detector trips
+* near 50 mV of error at fb.
+xrelease1 fast release vss vss sg13_hv_nmos w=8u l=0.4u    $ x16 of the detector diode
+xfastdiode fast fast vin vin sg13_hv_pmos w=2u l=1u
+xfastgain strong fast vin vin sg13_hv_pmos w=16u l=1u    $ x8
+xstrongdiode strong strong vss vss sg13_hv_nmos w=2u l=0.4u
+xstrongsink vout strong vss vss sg13_hv_nmos w=32u l=0.4u ng=4    $ x16
+
+* bleed driven by the loop
+* A replica of 1/10 of the sub pass is compared with I_B/4, so the bleed
+* conducts once the sub pass carries less than about 0.1 uA at tt, below
+* the divider current at every corner. It takes out the last 50 mV that the
+* detector leaves, and is kept weak because the sense node needs about
+* 1 us to trip; a 12 uA sink here set off a relaxation oscillation at 1 uA.
+xsense sense vo1 vin vin sg13_hv_pmos w=12u l=0.4u ng=2    $ 1/10 of the sub pass at its L
+xsenseref sense nbias vss vss sg13_hv_nmos w=0.5u l=4u    $ I_B/4, 10 nA at tt
+xdeficit sense sense vin vin sg13_hv_pmos w=0.5u l=2u    $ small, so sense falls quickly
+xgain bleed sense vin vin sg13_hv_pmos w=2.5u l=0.4u    $ x20 of the deficit diode
+xbleeddiode bleed bleed vss vss sg13_hv_nmos w=1u l=0.4u
+xbleedoff bleed nbias vss vss sg13_hv_nmos w=0.5u l=4u    $ I_B/4 holds the bleed off, without a slow diode tail
+xbleedsink vout bleed vss vss sg13_hv_nmos w=8u l=0.4u    $ x8, about 1.5 uA with vo1 at vin at tt
+
+* wire loads
+xwfast fast vss cparasitic c=2f
+xwstrong strong vss cparasitic c=3f
+xwsense sense vss cparasitic c=3f
+xwbleed bleed vss cparasitic c=2f
+.ends
