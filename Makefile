@@ -1,7 +1,7 @@
 # LDO regulator
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := quiescent loop loadstep dcreg psr accuracy startup biasstart
-BLOCKS := ffota stage2
+BLOCKS := stage1 ffota stage2
 
 CROSSINGS := ss_hot_low ss_cold_high ff_cold_high ff_hot_low sf fs tt_rwcs_cbcs tt_rbcs_cwcs
 
@@ -9,11 +9,12 @@ CROSSINGS := ss_hot_low ss_cold_high ff_cold_high ff_hot_low sf fs tt_rwcs_cbcs 
 
 # Run every bench at the typical corner and print the figures
 sim:
-	signoff sim signoff/ldo.toml $(BENCHES) $(BLOCKS) --corner tt --samples 0
+	signoff sim signoff/ldo.toml $(BENCHES) --corner tt --samples 0
+	signoff sim signoff/ldo.toml $(BLOCKS) --corner tt --schematic
 
-# Run the block benches and the loop at 10 mA at every corner
+# Run the block benches on the schematic and the loop at 10 mA at every corner
 review:
-	signoff sim signoff/ldo.toml $(BLOCKS) --corner tt,slow_cold,fast_hot
+	signoff sim signoff/ldo.toml $(BLOCKS) --corner tt,slow_cold,fast_hot --schematic
 	signoff sim signoff/ldo.toml loop --corner tt,slow_cold,fast_hot --at iload=1e-2 --at cload=0,1e-10
 
 # Run every bench once at each crossing of the ranges and record the figures
@@ -21,8 +22,8 @@ crossings:
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  echo "crossing $$corner"; \
-	  signoff sim benches/crossings.toml $(BENCHES) --corner $$corner --samples 0 > build/crossings/$$corner.log 2>&1; \
-	  cp build/signoff/crossings.sim.*/spec/table.md build/crossings/$$corner.md || exit 1; \
+	  signoff sim benches/crossings.toml $(BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 	done
 	python3 benches/crossings_record.py build/crossings doc/crossings.md
 

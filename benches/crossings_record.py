@@ -42,7 +42,7 @@ def main():
     ]
     for corner in corners():
         name = corner["name"]
-        table = folder / f"{name}.md"
+        table = folder / name / "spec" / "table.md"
         log = folder / f"{name}.log"
         print(f"recording {name}", flush=True)
         if not table.exists() or not log.exists():

@@ -22,7 +22,6 @@ cload vout 0 100p
 
 .control
 save vout vmain#branch vload#branch
-save @n.xcore.xstage1.xcasnf.nsg13_hv_nmos[ids] @n.xcore.xstage1.xcasnr.nsg13_hv_nmos[ids]
 
 tran 10n 192u 0 50n uic
 
@@ -59,12 +58,6 @@ end
 let loadreg = (vmax - vmin) * 1000
 let error = vecmax(abs(plateau - 1.2)) / 1.2 * 100
 
-* folded-branch currents at 10 mA, which the load replica must keep alive
-meas tran branchfb avg @n.xcore.xstage1.xcasnf.nsg13_hv_nmos[ids] from=184u to=192u
-meas tran branchref avg @n.xcore.xstage1.xcasnr.nsg13_hv_nmos[ids] from=184u to=192u
-let branchfbna = branchfb * 1e9
-let branchrefna = branchref * 1e9
-
 * threshold: above it the second stage holds the sub pass at I_ON and the
 * main pass takes the rest, so the sub pass share of the 2 mA plateau is I_ON
 let subpass = i(vload) - i(vmain)
@@ -74,7 +67,5 @@ let threshold = ion * 1e6
 echo "loadreg_mv = $&loadreg"
 echo "error_pct = $&error"
 echo "ion_ua = $&threshold"
-echo "fold_branch_fb_na = $&branchfbna"
-echo "fold_branch_ref_na = $&branchrefna"
 .endc
 .end

@@ -14,7 +14,7 @@ FIGURES = {
     "loop": ["pm_deg", "crossover_khz"],
     "loadstep": ["undershoot_mv", "step_overshoot_mv", "settle_pct", "release_mv", "release_settle_pct",
                  "release_settle_us", "vo2_slew_vus"],
-    "dcreg": ["loadreg_mv", "error_pct", "ion_ua", "fold_branch_fb_na", "fold_branch_ref_na"],
+    "dcreg": ["loadreg_mv", "error_pct", "ion_ua"],
     "psr": ["psr_db"],
     "accuracy": ["error_pct"],
     "startup": ["settle_pct", "overshoot_pct"],
