@@ -13,8 +13,4 @@ xcc cc vout cap_cmim w=31.6u l=31.6u
 * moves vout through this capacitor rather than through 100 pF of load, and
 * vo2 follows a fast vout step without waiting for the amplifiers.
 xcm vo2 vout cap_cmim w=26u l=26u
-
-* wire loads, kept until the core is drawn
-xwvo1 vo1 vss cparasitic c=20f
-xwcc cc vss cparasitic c=10f
 .ends

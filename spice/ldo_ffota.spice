@@ -46,16 +46,4 @@ xmup vo2 pf vin vin sg13_hv_pmos w=3u l=1.5u        $ 1:1, small drain on vo2
 * pull-down from vo2
 xmdn1 vo2 nr vss vss sg13_hv_nmos w=1.5u l=1.5u     $ 1:1 copy of I3 from the vref side
 xmdn2 vo2 nr vss vss sg13_hv_nmos w=1.5u l=1.5u     $ copy half
-
-* wire loads
-xwxf xf vss cparasitic c=3f
-xwyf yf vss cparasitic c=2f
-xwzf zf vss cparasitic c=2f
-xwnf nf vss cparasitic c=4f
-xwpf pf vss cparasitic c=2f
-xwxr xr vss cparasitic c=3f
-xwyr yr vss cparasitic c=2f
-xwzr zr vss cparasitic c=2f
-xwnr nr vss cparasitic c=4f
-xwpb pb vss cparasitic c=5f
 .ends

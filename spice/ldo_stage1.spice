@@ -78,10 +78,4 @@ xmainholdup mainhold pbias vin vin sg13_hv_pmos w=0.5u l=4u    $ 10 nA copy
 xmainholdleak mainhold vss vss vss sg13_hv_nmos w=0.3u l=0.45u
 xmainholdcap mainhold vss cap_cmim w=10u l=10u    $ 150 fF, about 1 V in 15 us at tt
 xholdvo2 vo2 mainhold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coupling of Cm as VIN ramps
-
-* wire loads
-xwtail tail vss cparasitic c=8f
-xwfoldf foldf vss cparasitic c=5f
-xwmirror mirror vss cparasitic c=5f
-xwrepd repd vss cparasitic c=3f
 .ends

@@ -72,12 +72,4 @@ xmud mu_3 vo1 vin vin sg13_hv_pmos w=0.3u l=0.4u
 xmus rise ref vss vss sg13_hv_nmos w=1u l=8u ; one diode copy, 80 nA, trips near 0.2 I_ON
 xmrd rise rise vin vin sg13_hv_pmos w=0.5u l=1u ; supplies the deficit
 xmpu vo2 rise vin vin sg13_hv_pmos w=12.5u l=1u ; x25, 2 uA at most at tt
-
-* add wire loads
-xwdown down vss cparasitic c=2f
-xwup up vss cparasitic c=2f
-xwdetect detect vss cparasitic c=2f
-xwref ref vss cparasitic c=1f
-xwrise rise vss cparasitic c=2f
-xwvo2 vo2 vss cparasitic c=3f
 .ends
