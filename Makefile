@@ -2,8 +2,9 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := quiescent loop loadstep dcreg psr accuracy startup biasstart
 BLOCKS := ffota stage2
+PYTHON_EXE ?= /opt/eda/bin/python3
 
-.PHONY: sim review test tests signoff pending clean
+.PHONY: sim review test tests signoff pending clean layout layout-png
 
 # Run every bench at the typical corner and print the figures
 sim:
@@ -20,12 +21,20 @@ test: tests signoff pending
 tests:
 	python3 -m unittest discover -s tests -t . -v
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Draw ldo_core into build/gds/ldo_core.gds
+layout:
+	$(PYTHON_EXE) layout/ldo_core.py
+
+# Draw the picture of ldo_core in doc/
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py
 
 clean:
 	rm -rf build

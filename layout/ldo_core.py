@@ -1,0 +1,650 @@
+# LDO control core layout
+import os
+import re
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+OUTPUT = ROOT / "build" / "gds" / "ldo_core.gds"
+KIT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
+sys.path[:0] = [KIT, KIT + "/pycell4klayout-api/source/python"]
+
+import klayout.db as db  # noqa: E402
+
+sys.modules["pya"] = db  # the PCell code imports pya
+import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
+
+SPICE = ["ldo_core", "ldo_stage1", "ldo_stage2", "ldo_ffota", "ldo_pass_sub"]
+TOP = "ldo_core"
+PORTS = ["vin", "vss", "vref", "fb", "vout", "vo2", "nbias", "pbias", "ncascode", "pcascode"]
+PROBED = ["vo1", "cc"]
+
+# Placement and routing tables
+# A row lists its elements from left to right and the nets of its two
+# channels, nearest lane first. An element is a device name of the row's
+# block, "block/device" for another block's, "dummy:DEVICE" for a copy of
+# DEVICE with every terminal on its bulk, "tap:NET" for a well or substrate
+# tie, and "DEVICE:flip" to swap its outer source and drain. Each pin drops
+# to the lane of its net in the channel below or above its row, and facing
+# strips of neighbours on one net are joined in Metal1, so a chain needs no
+# lane for its inner nets. Nets with lanes in several channels get a Metal3
+# riser. Sizes and nets come from the netlists.
+
+# Rows of the feedforward OTA
+FFOTA = [
+    dict(name="ffota_n",
+         elements=["tap:vss", "xpb4", "xpb3", "xpb2", "xpb1", "xzf2", "xzf1", "xcgf", "tap:vss",
+                   "xdnf1", "xdnf2", "xmnf1", "xmnf2", "xmdn1", "xmdn2", "xdnr1", "xdnr2", "tap:vss",
+                   "xzr2", "xzr1", "xcgr", "tap:vss"],
+         below=["vss", "nbias", "nf", "nr"],
+         above=["pb", "zf", "yf", "pf", "vo2", "zr", "yr"]),
+    dict(name="ffota_p",
+         elements=["tap:vin", "xdpb", "xpyf", "xm2f", "xpyr", "xm2r", "xdpf", "xmup", "tap:vin",
+                   "tap:xf", "xm1fa", "xm1fb", "xm3f",
+                   "tap:xr", "xm1ra", "xm1rb", "xm3r"],
+         below=["vin", "pb", "yf", "yr", "pf", "fb", "vref"],
+         above=["xf", "xr", "vo2", "zf", "zr", "nf", "nr"]),
+]
+
+# Rows of the second stage
+STAGE2 = [
+    dict(name="stage2_sense",
+         elements=["tap:vss", "xms", "tap:vss"],
+         below=["vss", "ref"],
+         above=["detect"]),
+    dict(name="stage2_n",
+         elements=["tap:vss", "xm13a", "xm13b", "xm13c", "xm14", "xm10a", "xm10b", "tap:vss",
+                   "xm10c", "xm10d", "xmd", "xmus", "tap:vss", "xmdd", "xmp", "tap:vss"],
+         below=["vss", "nbias", "down", "ref"],
+         above=["up", "vo2", "rise", "detect"]),
+    dict(name="stage2_p",
+         elements=["tap:vin", "xm15g", "xm15f", "xm15e", "xm15d", "xm15c", "xm15b", "xm15a", "tap:vin",
+                   "xm9o", "xm9n", "xm9m", "xm9l", "xm9k", "xm9j", "xm9i", "xm9h",
+                   "xm9g", "xm9f", "xm9e", "xm9d", "xm9c", "xm9b", "xm9a", "tap:vin", "xm11", "xm12",
+                   "xmra", "xmrb", "tap:vin", "xmbd", "xmbc", "xmbb", "xmba",
+                   "xmud", "xmuc", "xmub", "xmua", "xmrd", "xmpu", "tap:vin"],
+         below=["vin", "vo1", "pbias", "up", "rise"],
+         above=["down", "ref", "vo2", "detect"]),
+]
+
+# Rows of the first stage, with the input pair in common centroid
+STAGE1 = [
+    dict(name="stage1_misc_n",
+         elements=["tap:vss", "xrepd", "xrepf", "xrepr", "xrept", "xbsink", "xbdiode", "tap:vss",
+                   "xboost", "xholdleak", "xmainholdleak", "tap:vss"],
+         below=["vss", "repd", "nbias"],
+         above=["foldf", "cc", "reptail", "bsense", "hold", "mainhold"]),
+    dict(name="stage1_sinks",
+         elements=["tap:vss", "xsinkf1", "xsinkr1", "xsinkf2", "tap:vss", "xsinkr2", "xsinkf3",
+                   "xsinkr3", "tap:vss", "xcasnf", "xcasnr", "tap:vss"],
+         below=["vss", "nbias"],
+         above=["foldf", "cc", "ncascode", "mirror", "vo1"]),
+    dict(name="stage1_pair_a",
+         elements=["tap:tail", "dummy:xinf1", "xinf1", "xinr1", "xinr2", "xinf2", "dummy:xinf1"],
+         below=["tail", "foldf", "cc"],
+         above=["fb", "vref"]),
+    dict(name="stage1_pair_b",
+         elements=["tap:tail", "dummy:xinf1", "xinr3", "xinf3", "xinf4", "xinr4", "dummy:xinf1"],
+         below=["tail", "foldf", "cc"],
+         above=["fb", "vref"]),
+    dict(name="stage1_loads",
+         elements=["tap:vin", "xloadf1", "xloadr1", "xloadf2", "tap:vin", "xloadr2", "xloadf3",
+                   "xloadr3", "tap:vin", "xcaspf", "xcaspr", "tap:vin"],
+         below=["vin", "mirror"],
+         above=["topf", "topr", "pcascode", "mirror", "vo1"]),
+    dict(name="stage1_misc_p",
+         elements=["tap:vin", "xtail", "xreptm", "xreptd", "xrep", "xbtail", "tap:vin", "xholdup",
+                   "xholdvo1", "xmainholdup", "xholdvo2", "tap:vin",
+                   "tap:btail", "xbfb", "xbref"],
+         below=["vin", "pbias", "reptail", "vo2", "hold", "mainhold", "fb", "vref"],
+         above=["tail", "repd", "btail", "vo1", "bsense", "vss"]),
+]
+
+# Sub pass device
+PASS = [
+    dict(name="pass_sub",
+         elements=["tap:vin", "xpass", "tap:vin"],
+         below=["vout", "vo1"],
+         above=["vin"]),
+]
+
+# Capacitors, Cc and Cm of the core with the hold capacitors of the first stage
+CAPS = [
+    dict(name="caps",
+         elements=["xcc", "xcm", "xstage1/xmainholdcap", "xstage1/xholdcap"],
+         below=["cc", "vout", "vo2", "vss", "xstage1/hold", "xstage1/mainhold"],
+         above=[]),
+]
+
+# Blocks from the bottom up: (instance in ldo_core, its rows)
+FLOORPLAN = [("xffota", FFOTA), ("xstage2", STAGE2), ("xstage1", STAGE1), ("xsub", PASS), ("", CAPS)]
+
+# Lane and riser widths other than the default, for the supply and output currents
+WIDE = {"vin": 0.8, "vss": 0.8, "vout": 0.8}
+
+# Layers
+L = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
+    "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0),
+    "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+}
+
+# Rules and pitches (um)
+GAP = 0.5            # between devices of one well
+TAP_GAP = 1.0        # round a tap, for nBuLay and pSD spacing
+WELL_GAP = 3.1       # NWell of another net, 1.8 um of PWell between
+CAP_GAP = 2.0
+LANE = 0.3
+LANE_SPACE = 0.3
+FIRST_LANE = 0.9     # from the active edge, past the gate contacts
+ROW_SPACE = 1.5      # between the outer lanes of two rows
+RISER = 0.3
+RISER_SPACE = 0.3
+STUB = 0.16
+CUT = 0.19
+POLY_PITCH = 0.38    # added to l for each finger
+STRIP = 0.15         # strip centre from the finger's diffusion edge
+
+GRID = 0.005
+
+
+def nm(value):
+    """Round um to the 5 nm grid, in database units."""
+    return int(round(value / GRID)) * 5
+
+
+def value(text):
+    """A SPICE number with its suffix, in SI units."""
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumk])?", text.strip().lower())
+    return float(match.group(1)) * scale.get(match.group(2) or "", 1.0)
+
+
+# Netlists
+def read_circuits(names):
+    """{subcircuit: (ports, [(instance, nodes, model, params)])} from spice/NAME.spice."""
+    circuits = {}
+    for name in names:
+        lines = []
+        for raw in (ROOT / "spice" / f"{name}.spice").read_text().splitlines():
+            line = re.split(r"\s[$;]", raw, maxsplit=1)[0].strip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            elif line and not line.startswith("*"):
+                lines.append(line)
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = circuits.setdefault(words[1], ([w for w in words[2:] if "=" not in w], []))
+            elif words[0].lower() == ".ends":
+                current = None
+            elif current is not None and words[0][0].lower() == "x":
+                params = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+                nodes = [w for w in words[1:] if "=" not in w]
+                current[1].append((words[0], nodes[:-1], nodes[-1], params))
+    return circuits
+
+
+class Device:
+    def __init__(self, block, name, model, nets, params):
+        self.block, self.name, self.model, self.nets, self.params = block, name, model, nets, params
+
+
+def flatten(circuits):
+    """Devices of the top cell keyed by (block, name) with global net names, and each block's port map."""
+    devices, mappings = {}, {}
+    ports, instances = circuits[TOP]
+    for name, nodes, model, params in instances:
+        if model in circuits:
+            child_ports, child = circuits[model]
+            mapping = mappings[name] = dict(zip(child_ports, nodes))
+            for device, child_nodes, child_model, child_params in child:
+                if child_model in circuits:
+                    raise SystemExit(f"{model}/{device}: only one level of subcircuits is drawn")
+                nets = [mapping.get(node, f"{name}/{node}") for node in child_nodes]
+                devices[(name, device)] = Device(name, device, child_model, nets, child_params)
+        else:
+            devices[("", name)] = Device("", name, model, nodes, params)
+    return {key: device for key, device in devices.items() if device.model != "cparasitic"}, mappings
+
+
+# Kit cells
+class Kit:
+    def __init__(self, layout):
+        self.layout, self.cells = layout, {}
+
+    def cell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.cells:
+            self.cells[key] = self.layout.create_cell(name, "SG13_dev", params)
+        return self.cells[key]
+
+
+# Elements of a row
+class Pin:
+    def __init__(self, x, low, high, net, gate=False, fixed=None, poly=None):
+        self.x, self.low, self.high, self.net, self.gate = x, low, high, net, gate
+        self.fixed = fixed    # "below" for pins that can only drop down
+        self.poly = poly      # gate finger edges, for the contact
+
+
+class Element:
+    """A device, tap or capacitor, with its origin at the lower left of its active area."""
+    kind = ""
+    well = None
+    width = height = 0.0
+
+    def pins(self):
+        return []
+
+    def outer(self):
+        """Nets of the outer strips, left and right, for joining neighbours."""
+        return None, None
+
+
+class Mos(Element):
+    def __init__(self, device, nets):
+        self.device = device
+        self.kind = {"sg13_hv_pmos": "pmos", "sg13_hv_nmos": "nmos"}[device.model]
+        self.w, self.l = value(device.params["w"]) * 1e6, value(device.params["l"]) * 1e6
+        self.ng = int(device.params.get("ng", "1"))
+        self.drain, self.gate_net, self.source, self.bulk = nets
+        self.flip = False
+        self.width = self.ng * (self.l + POLY_PITCH) + 0.30
+        self.height = self.w / self.ng
+        self.well = self.bulk if self.kind == "pmos" else None
+
+    def strip_nets(self):
+        nets = [self.source if index % 2 == 0 else self.drain for index in range(self.ng + 1)]
+        return nets[::-1] if self.flip else nets
+
+    def outer(self):
+        nets = self.strip_nets()
+        return nets[0], nets[-1]
+
+    def pins(self):
+        pitch = self.l + POLY_PITCH
+        found = [Pin(index * pitch + STRIP, 0.0, self.height, net) for index, net in enumerate(self.strip_nets())]
+        for finger in range(self.ng):
+            left = finger * pitch + 0.34
+            found.append(Pin(left + self.l / 2, 0.0, self.height, self.gate_net, gate=True, poly=(left, left + self.l)))
+        return found
+
+    def draw(self, kit, cell, x, y):
+        name = "pmosHV" if self.kind == "pmos" else "nmosHV"
+        pcell = kit.cell(name, w=f"{self.w:g}u", l=f"{self.l:g}u", ng=str(self.ng))
+        cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
+
+
+class Tap(Element):
+    def __init__(self, kind, net):
+        self.net = net
+        self.set_kind(kind)
+
+    def set_kind(self, kind):
+        self.kind = kind
+        self.well = self.net if kind == "ntap" else None
+        self.width, self.height = (1.0, 0.78) if kind == "ntap" else (0.78, 0.78)
+
+    def pins(self):
+        return [Pin(self.width / 2, 0.09, 0.69, self.net)]
+
+    def draw(self, kit, cell, x, y):
+        # An ntap1 1 um wide keeps its nBuLay at the rule's width.
+        pcell = kit.cell("ntap1", w="1u", l="0.78u") if self.kind == "ntap" else kit.cell("ptap1", w="0.78u", l="0.78u")
+        cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
+
+
+class Cap(Element):
+    """A cap_cmim with both plates brought down to Metal1 under its lower edge."""
+    kind = "cap"
+    PLATE = 3.6          # Metal5 plate's lower edge above the origin
+    STACK = 0.8          # via stacks' centre above the origin
+    MINUS_X, PLUS_X = 1.2, 3.0
+
+    def __init__(self, device, nets):
+        self.device = device
+        self.plus, self.minus = nets
+        self.side = value(device.params["w"]) * 1e6
+        if abs(self.side - value(device.params["l"]) * 1e6) > 1e-6 or self.side < 4.0:
+            raise SystemExit(f"{device.name}: only square capacitors of 4 um or more are drawn")
+        self.width = self.side + 1.2
+        self.height = self.PLATE + self.side + 1.2
+
+    def pins(self):
+        return [Pin(self.MINUS_X, self.STACK, self.STACK, self.minus, fixed="below"),
+                Pin(self.PLUS_X, self.STACK, self.STACK, self.plus, fixed="below")]
+
+    def draw(self, kit, cell, x, y):
+        side = f"{self.side:g}u"
+        mim = kit.cell("cmim", w=side, l=side)
+        cell.insert(db.CellInstArray(mim.cell_index(), db.Trans(db.Point(nm(x + 0.6), nm(y + self.PLATE + 0.6)))))
+        lower = kit.cell("via_stack", b_layer="Metal1", t_layer="Metal5", vn_columns=2, vn_rows=2)
+        upper = kit.cell("via_stack", b_layer="Metal1", t_layer="TopMetal1", vn_columns=2, vn_rows=2,
+                         vt1_columns=1, vt1_rows=1)
+        for stack, at in ((lower, self.MINUS_X), (upper, self.PLUS_X)):
+            cell.insert(db.CellInstArray(stack.cell_index(), db.Trans(db.Point(nm(x + at), nm(y + self.STACK)))))
+        # bottom plate tab in Metal5
+        box(cell, "Metal5", x + self.MINUS_X - 0.35, y + self.STACK - 0.3, x + self.MINUS_X + 0.35, y + self.PLATE + 0.1)
+        # top plate tab in TopMetal1, out past the plate's Metal5 to its own TopVia1
+        box(cell, "TopMetal1", x + self.PLUS_X - 0.82, y + self.STACK, x + self.PLUS_X + 0.82, y + self.PLATE + 1.65)
+
+
+def box(cell, layer, x0, y0, x1, y1):
+    layout = cell.layout()
+    cell.shapes(layout.layer(*L[layer])).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
+
+
+def cuts(cell, layer, x0, y0, x1, y1, enclosure=0.05, space=0.22):
+    """An array of via cuts filling a box, each cut enclosed by the given margin."""
+    width = x1 - x0 - 2 * enclosure
+    height = y1 - y0 - 2 * enclosure
+    columns = max(1, int((width + space) // (CUT + space)))
+    rows = max(1, int((height + space) // (CUT + space)))
+    xs = (x0 + x1) / 2 - (columns * CUT + (columns - 1) * space) / 2
+    ys = (y0 + y1) / 2 - (rows * CUT + (rows - 1) * space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            left, bottom = xs + column * (CUT + space), ys + row * (CUT + space)
+            box(cell, layer, left, bottom, left + CUT, bottom + CUT)
+
+
+# Rows
+class Row:
+    def __init__(self, name, block, elements, below, above):
+        self.name, self.block, self.elements = name, block, elements
+        self.below, self.above = below, above
+        kinds = {e.kind for e in elements}
+        self.kind = "cap" if "cap" in kinds else "p" if kinds & {"pmos", "ntap"} else "n"
+        if self.kind == "p" and kinds & {"nmos", "ptap"} or self.kind == "cap" and kinds - {"cap"}:
+            raise SystemExit(f"{name}: a row holds PMOS with n-taps, NMOS with p-taps, or capacitors")
+        self.xs = []
+        self.height = max(e.height for e in elements)
+
+    def place(self, x):
+        previous = None
+        for element in self.elements:
+            if previous is not None:
+                x += gap(previous, element)
+            self.xs.append(x)
+            x += element.width
+            previous = element
+        return x
+
+
+def gap(left, right):
+    if left.kind == "cap" or right.kind == "cap":
+        return CAP_GAP
+    if left.well != right.well:
+        return WELL_GAP
+    if "tap" in left.kind or "tap" in right.kind:
+        return TAP_GAP
+    return GAP
+
+
+def lane_offsets(nets):
+    """Centre of each lane from the channel's edge next to its row, in order."""
+    offsets, at = {}, FIRST_LANE
+    for net in nets:
+        width = WIDE.get(net, LANE)
+        offsets[net] = at + width / 2 - LANE / 2
+        at += width + LANE_SPACE
+    return offsets, at - LANE_SPACE
+
+
+def global_net(block, net, mappings):
+    """A block's net by its name in the top cell: a port's outer net, else block/net."""
+    if "/" in net:
+        block, net = net.split("/", 1)
+    if not block:
+        return net
+    return mappings[block].get(net, f"{block}/{net}")
+
+
+def element(block, entry, devices, mappings):
+    """The element of one table entry, and the device that it places (None for taps and dummies)."""
+    name, _, option = entry.partition(":")
+    if name in ("tap", "dummy"):
+        name, option = option, name
+    if option not in ("", "flip", "tap", "dummy"):
+        raise SystemExit(f"{entry}: unknown option {option}")
+    if option == "tap":
+        return Tap("", global_net(block, name, mappings)), None
+    if "/" in name:
+        block, name = name.split("/", 1)
+    key = (block, name)
+    if key not in devices:
+        raise SystemExit(f"{block or TOP}/{name} is in the tables but not in the netlists")
+    device = devices[key]
+    if option == "dummy":
+        return Mos(device, [device.nets[3]] * 4), None
+    if device.model == "cap_cmim":
+        return Cap(device, device.nets), key
+    mos = Mos(device, device.nets)
+    mos.flip = option == "flip"
+    return mos, key
+
+
+def build_rows(devices, mappings):
+    rows, placed = [], set()
+    for block, table in FLOORPLAN:
+        for spec in table:
+            elements = []
+            for entry in spec["elements"]:
+                part, key = element(block, entry, devices, mappings)
+                if key in placed:
+                    raise SystemExit(f"{key[0] or TOP}/{key[1]} is placed twice")
+                if key:
+                    placed.add(key)
+                elements.append(part)
+            tap = "ptap" if any(part.kind == "nmos" for part in elements) else "ntap"
+            for part in elements:
+                if isinstance(part, Tap):
+                    part.set_kind(tap)
+            below = [global_net(block, net, mappings) for net in spec["below"]]
+            above = [global_net(block, net, mappings) for net in spec["above"]]
+            rows.append(Row(spec["name"], block, elements, below, above))
+    missing = sorted(f"{b or TOP}/{n}" for b, n in set(devices) - placed)
+    if missing:
+        raise SystemExit("not placed: " + " ".join(missing))
+    return rows
+
+
+class Joins:
+    def __init__(self):
+        self.parent = {}
+
+    def find(self, item):
+        self.parent.setdefault(item, item)
+        while self.parent[item] != item:
+            self.parent[item] = self.parent[self.parent[item]]
+            item = self.parent[item]
+        return item
+
+    def join(self, one, other):
+        self.parent[self.find(one)] = self.find(other)
+
+
+def draw(devices, mappings):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    kit = Kit(layout)
+    top = layout.create_cell(TOP)
+    rows = build_rows(devices, mappings)
+    joins = Joins()
+    lanes = defaultdict(list)      # net: [(y, x0, x1, width)]
+    pin_nodes = defaultdict(list)  # net: [node]
+
+    # Place the rows from the bottom up
+    y = 0.0
+    for row in rows:
+        below, below_depth = lane_offsets(row.below)
+        above, above_depth = lane_offsets(row.above)
+        base = y + (below_depth if row.below else 0.0)
+        row.base = base
+        row.place(0.0)
+        row.lane_y = {("below", net): base - offset for net, offset in below.items()}
+        row.lane_y.update({("above", net): base + row.height + offset for net, offset in above.items()})
+        y = base + row.height + (above_depth if row.above else 1.0) + ROW_SPACE
+
+    # Draw the elements, their pins and the joins between neighbours
+    for row in rows:
+        spans = defaultdict(list)
+        for index, (element, x) in enumerate(zip(row.elements, row.xs)):
+            element.draw(kit, top, x, row.base)
+            for number, pin in enumerate(element.pins()):
+                node = (row.name, index, number)
+                pin_nodes[pin.net].append(node)
+                side = pick_side(row, pin)
+                if side is None:
+                    continue
+                lane = row.lane_y[(side, pin.net)]
+                joins.join(node, ("lane", row.name, side, pin.net))
+                stub(top, x + pin.x, row.base, pin, side, lane)
+                spans[(side, pin.net)].append(x + pin.x)
+            # join facing strips on one net
+            left = row.elements[index - 1] if index else None
+            if isinstance(left, Mos) and isinstance(element, Mos) and left.outer()[1] == element.outer()[0]:
+                lx = row.xs[index - 1] + left.width - STRIP
+                height = min(0.3, left.height, element.height)
+                box(top, "Metal1", lx - STUB / 2, row.base, x + STRIP + STUB / 2, row.base + height)
+                joins.join((row.name, index - 1, left.ng), (row.name, index, 0))
+        row.spans = spans
+        wells_and_implants(top, row)
+
+    # Lanes and risers
+    columns = []
+    for net in sorted({net for row in rows for (_, net) in row.lane_y}):
+        entries = [(row, side) for row in rows for (side, n) in row.lane_y if n == net]
+        xs = [x for row, side in entries for x in row.spans.get((side, net), [])]
+        riser_x = None
+        if len(entries) > 1:
+            ys = [row.lane_y[(side, net)] for row, side in entries]
+            width = WIDE.get(net, RISER)
+            riser_x = choose_column(columns, sum(xs) / len(xs) if xs else 0.0, min(ys), max(ys), width)
+            box(top, "Metal3", riser_x - width / 2, min(ys) - width / 2 - 0.1, riser_x + width / 2, max(ys) + width / 2 + 0.1)
+            for row, side in entries:
+                joins.join(("lane", row.name, side, net), ("riser", net))
+        for row, side in entries:
+            lane_y = row.lane_y[(side, net)]
+            width = WIDE.get(net, LANE)
+            here = row.spans.get((side, net), []) + ([riser_x] if riser_x is not None else [])
+            if not here:
+                print(f"note: lane {net} below/above {row.name} reaches no pin")
+                continue
+            reach = max(0.3, width / 2 + 0.1)
+            x0, x1 = min(here) - reach, max(here) + reach
+            box(top, "Metal2", x0, lane_y - width / 2, x1, lane_y + width / 2)
+            if riser_x is not None:
+                half = width / 2
+                cuts(top, "Via2", riser_x - half, lane_y - half, riser_x + half, lane_y + half)
+            lanes[net].append((lane_y, x0, x1, width))
+
+    check(pin_nodes, joins)
+
+    # Thick gate oxide over every device
+    active = db.Region(top.begin_shapes_rec(layout.layer(*L["Activ"])))
+    frame = active.bbox().enlarged(nm(1.0), nm(1.0))
+    top.shapes(layout.layer(*L["ThickGateOx"])).insert(frame)
+
+    # Labels on the ports and probed nets
+    for net in PORTS + PROBED:
+        if net not in lanes:
+            raise SystemExit(f"{net} has no lane to carry its label")
+        lane_y, x0, x1, width = lanes[net][0]
+        text = db.Text(net, db.Trans(db.Point(nm((x0 + x1) / 2), nm(lane_y))))
+        top.shapes(layout.layer(*L["Metal2.text"])).insert(text)
+
+    return layout, rows
+
+
+def pick_side(row, pin):
+    """The channel that a pin drops to: the one holding its net, below first for strips."""
+    sides = [side for side in ("below", "above") if (side, pin.net) in row.lane_y]
+    if pin.fixed:
+        sides = [side for side in sides if side == pin.fixed]
+    if not sides:
+        return None
+    if len(sides) == 2 and pin.gate:
+        return "above"
+    return sides[0]
+
+
+def stub(cell, x, base, pin, side, lane):
+    """Metal1 from a pin to its lane, with a gate contact where needed, and a Via1 on the lane."""
+    half = STUB / 2
+    if side == "above":
+        start = base + pin.high - (0.0 if pin.gate or pin.low == pin.high else 0.1)
+        if pin.gate:
+            box(cell, "GatPoly", x - (pin.x - pin.poly[0]), start, x + (pin.poly[1] - pin.x), start + 0.40)
+            box(cell, "Cont", x - 0.08, start + 0.16, x + 0.08, start + 0.32)
+            start += 0.11
+        box(cell, "Metal1", x - half, start, x + half, lane + 0.145)
+    else:
+        start = base + pin.low + (0.0 if pin.gate or pin.low == pin.high else 0.1)
+        if pin.gate:
+            box(cell, "GatPoly", x - (pin.x - pin.poly[0]), start - 0.40, x + (pin.poly[1] - pin.x), start)
+            box(cell, "Cont", x - 0.08, start - 0.32, x + 0.08, start - 0.16)
+            start -= 0.11
+        box(cell, "Metal1", x - half, lane - 0.145, x + half, start)
+    box(cell, "Metal1", x - 0.105, lane - 0.145, x + 0.105, lane + 0.145)
+    box(cell, "Via1", x - CUT / 2, lane - CUT / 2, x + CUT / 2, lane + CUT / 2)
+
+
+def wells_and_implants(cell, row):
+    """One NWell over each run of one well net, and pSD over each run of PMOS between taps."""
+    if row.kind != "p":
+        return
+    for layer, same, margin, end in (("NWell", lambda e: e.well, 0.62, 0.62), ("pSD", lambda e: (e.kind, e.well), 0.18, 0.4)):
+        runs = []
+        for element, x in zip(row.elements, row.xs):
+            if runs and same(runs[-1][-1][0]) == same(element):
+                runs[-1].append((element, x))
+            else:
+                runs.append([(element, x)])
+        for members in runs:
+            if layer == "pSD" and members[0][0].kind != "pmos":
+                continue
+            x0, x1 = members[0][1], members[-1][1] + members[-1][0].width
+            height = max(e.height for e, _ in members)
+            box(cell, layer, x0 - margin, row.base - end, x1 + margin, row.base + height + end)
+
+
+def choose_column(columns, preferred, y0, y1, width):
+    """The free riser position nearest the preferred x, on a 0.05 um grid."""
+    low, high = y0 - 1.0, y1 + 1.0
+    for step in range(4000):
+        for sign in (1, -1):
+            x = round((preferred + sign * step * 0.3) / 0.05) * 0.05
+            if all(x + width / 2 + RISER_SPACE <= c0 or x - width / 2 - RISER_SPACE >= c1 or high <= r0 or low >= r1
+                   for c0, c1, r0, r1 in columns):
+                columns.append((x - width / 2, x + width / 2, low, high))
+                return x
+    raise SystemExit("no room for a riser")
+
+
+def check(pin_nodes, joins):
+    """Stop when a net's pins are not joined by lanes, risers and strips."""
+    broken = []
+    for net, nodes in sorted(pin_nodes.items()):
+        groups = {joins.find(node) for node in nodes}
+        if len(groups) > 1:
+            broken.append(net)
+    if broken:
+        raise SystemExit("nets left in pieces (give them lanes): " + " ".join(broken))
+
+
+def main():
+    devices, mappings = flatten(read_circuits(SPICE))
+    layout, rows = draw(devices, mappings)
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    box_um = layout.top_cell().dbbox()
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {len(devices)} devices in {len(rows)} rows, "
+          f"{box_um.width():.1f} um by {box_um.height():.1f} um")
+
+
+if __name__ == "__main__":
+    main()

@@ -75,9 +75,19 @@ then the open items):
 `make review` runs the block benches (ffota, stage2) and the loop bench at
 10 mA at all three corners, for the figures that the design review quotes.
 
+Draw the control core into `build/gds/ldo_core.gds`, and its picture into
+`doc/ldo_core_layout.png`:
+
+    make layout
+    make layout-png
+
+`signoff run signoff/ldo_core.toml` then checks the drawn core alone (DRC,
+LVS, extraction and its quiescent current).
+
 ## Tools
 
 The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, Python 3,
+a Python with KLayout's `klayout` module for the layout (`PYTHON_EXE`),
 make and patch, and `signoff`, the sign-off command installed on the
 machine. `signoff` runs the benches at every corner and over mismatch and
 holds each figure to the locked rows in `signoff/ldo.limits.toml`. Only a
@@ -90,6 +100,7 @@ run that ends in SIGNOFF PASS is signed off.
 | spice/ | one subcircuit per block: ldo (top), ldo_bias, ldo_core, ldo_stage1, ldo_stage2, ldo_ffota, ldo_pass_sub, ldo_pass_main, ldo_divider |
 | benches/ | ngspice decks, one per bench |
 | signoff/ | the configuration, the copied lock and the open items |
+| layout/ | the klayout.db script that draws ldo_core, and the script of its picture |
 | tests/ | tests of the benches against circuits with known figures (cases/), and planted faults (faults/) |
 | doc/ | the design review and the design notes |
 
