@@ -2,10 +2,11 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := quiescent loop loadstep dcreg psr accuracy startup biasstart
 BLOCKS := stage1 ffota stage2
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CROSSINGS := ss_hot_low ss_cold_high ff_cold_high ff_hot_low sf fs tt_rwcs_cbcs tt_rbcs_cwcs
 
-.PHONY: sim review crossings test tests signoff pending clean
+.PHONY: sim review crossings test tests signoff pending clean layout layout-png
 
 # Run every bench at the typical corner and print the figures
 sim:
@@ -33,12 +34,20 @@ test: tests signoff pending
 tests:
 	python3 -m unittest discover -s tests -t . -v
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# Draw ldo_core into build/gds/ldo_core.gds
+layout:
+	$(PYTHON_EXE) layout/ldo_core.py
+
+# Draw the picture of ldo_core in doc/
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py
 
 clean:
 	rm -rf build

@@ -70,7 +70,6 @@ xholdup hold pbias vin vin sg13_hv_pmos w=0.5u l=4u    $ 10 nA copy once the bia
 xholdleak hold vss vss vss sg13_hv_nmos w=0.3u l=0.45u    $ off, pA leak, keeps hold low while the bias is dead
 xholdcap hold vss cap_cmim w=5u l=5u    $ 37 fF against coupling from the VIN ramp
 xholdvo1 vo1 hold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coupling of Cc as VIN ramps
-
 xholdvo2 vo2 hold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coupling of Cm as VIN ramps
 
 * release slew boost
@@ -82,12 +81,6 @@ xrtail rtail pbias vin vin sg13_hv_pmos w=2u l=4u    $ I_B, one unit
 xrref release vref rtail rtail sg13_hv_pmos w=1u l=2u
 xrfb vss fb rtail rtail sg13_hv_pmos w=4u l=2u    $ 4x the vref side sets the 50 mV threshold
 xrsink release nbias vss vss sg13_hv_nmos w=1u l=4u    $ I_B/2
-xrdiode release release vss vss sg13_hv_nmos w=0.5u l=0.4u    $ short, so the small release node moves quickly
-xrboost foldf release vss vss sg13_hv_nmos w=16u l=0.4u ng=2    $ x32 of the diode
-
-* wire loads
-xwtail tail vss cparasitic c=8f
-xwfoldf foldf vss cparasitic c=5f
-xwmirror mirror vss cparasitic c=5f
-xwrepd repd vss cparasitic c=3f
+xrdiode release release vss vss sg13_hv_nmos w=0.5u l=0.45u    $ short, so the small release node moves quickly
+xrboost foldf release vss vss sg13_hv_nmos w=16u l=0.45u ng=2    $ x32 of the diode
 .ends
