@@ -125,8 +125,8 @@ DISCHARGE = [
 # Capacitors, Cc and Cm of the core with the hold capacitors of the first stage
 CAPS = [
     dict(name="caps",
-         elements=["xcc", "xcm", "xstage1/xholdcap"],
-         below=["cc", "vout", "vo2", "vss", "xstage1/hold"],
+         elements=["xcc", "xccp", "xcm", "xstage1/xholdcap"],
+         below=["cc", "ccp", "vout", "vo2", "vss", "xstage1/hold"],
          above=[]),
 ]
 

@@ -1,13 +1,19 @@
 * LDO control core
 .subckt ldo_core vin vss vref fb vout vo2 nbias pbias ncascode pcascode
-xstage1 vin vss vref fb vo1 cc vo2 release nbias pbias ncascode pcascode ldo_stage1
+xstage1 vin vss vref fb vo1 cc ccp vo2 release nbias pbias ncascode pcascode ldo_stage1
 xstage2 vin vss vo1 vo2 nbias pbias ldo_stage2
 xffota vin vss vref fb vo1 vo2 nbias ldo_ffota
 xsub vin vo1 vout ldo_pass_sub
 xdischarge vin vss vo1 vout release nbias ldo_discharge
 
-* cascode Miller capacitor, 1.5 pF, bottom plate on the low-impedance vout
-xcc cc vout cap_cmim w=31.6u l=31.6u
+* cascode Miller capacitors, 0.75 pF each, bottom plates on the low-impedance vout
+* Cc is split between the two cascode sources of the output branch. A rising
+* vout then pushes vo1 up through the PMOS cascode as hard as a falling vout
+* pulls it down through the NMOS one; with one capacitor on cc alone, vo1 rose
+* only at the mirror current, and the load step set off a relaxation
+* oscillation at -40 C and 3.0 V.
+xcc cc vout cap_cmim w=22.4u l=22.4u
+xccp ccp vout cap_cmim w=22.4u l=22.4u
 
 * inner Miller capacitor across the main pass, 1.0 pF
 * It closes a local loop round the main pass, so that the current into vo2

@@ -1,5 +1,5 @@
 * LDO first stage
-.subckt ldo_stage1 vin vss vref fb vo1 cc vo2 release nbias pbias ncascode pcascode
+.subckt ldo_stage1 vin vss vref fb vo1 cc topr vo2 release nbias pbias ncascode pcascode
 
 * tail, 100 nA
 xtail tail pbias vin vin sg13_hv_pmos w=5u l=4u    $ 2.5 units of pbias, weak inversion so VSD 0.15 V is enough at 1.5 V
