@@ -18,7 +18,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 SPICE = ["ldo_core", "ldo_stage1", "ldo_stage2", "ldo_ffota", "ldo_pass_sub", "ldo_discharge"]
 TOP = "ldo_core"
 PORTS = ["vin", "vss", "vref", "fb", "vout", "vo2", "nbias", "pbias", "ncascode", "pcascode"]
-PROBED = ["vo1", "cc"]
+PROBED = ["vo1", "cc", "release"]
 
 # Placement and routing tables
 # A row lists its elements from left to right and the nets of its two
@@ -28,8 +28,11 @@ PROBED = ["vo1", "cc"]
 # tie, and "DEVICE:flip" to swap its outer source and drain. Each pin drops
 # to the lane of its net in the channel below or above its row, and facing
 # strips of neighbours on one net are joined in Metal1, so a chain needs no
-# lane for its inner nets. Nets with lanes in several channels get a Metal3
-# riser. Sizes and nets come from the netlists.
+# lane for its inner nets. Every row is named once in the floorplan below,
+# which stacks rows into columns and sets columns side by side. A net with
+# lanes in several channels of a column gets a Metal3 riser there, and the
+# risers of one net in different columns are joined by a Metal4 bridge.
+# Sizes and nets come from the netlists.
 
 # Rows of the feedforward OTA
 FFOTA = [
@@ -58,47 +61,56 @@ STAGE2 = [
                    "xm10c", "xm10d", "xmd", "xmus", "tap:vss", "xmdd", "xmp", "tap:vss"],
          below=["vss", "nbias", "down", "ref"],
          above=["up", "vo2", "rise", "detect"]),
-    dict(name="stage2_p",
+    dict(name="stage2_chains",
          elements=["tap:vin", "xm15g", "xm15f", "xm15e", "xm15d", "xm15c", "xm15b", "xm15a", "tap:vin",
                    "xm9o", "xm9n", "xm9m", "xm9l", "xm9k", "xm9j", "xm9i", "xm9h",
-                   "xm9g", "xm9f", "xm9e", "xm9d", "xm9c", "xm9b", "xm9a", "tap:vin", "xm11", "xm12",
-                   "xmra", "xmrb", "tap:vin", "xmbd", "xmbc", "xmbb", "xmba",
+                   "xm9g", "xm9f", "xm9e", "xm9d", "xm9c", "xm9b", "xm9a", "tap:vin"],
+         below=["vin", "down", "up"],
+         above=["vo1"]),
+    dict(name="stage2_p",
+         elements=["tap:vin", "xm11", "xm12", "xmra", "xmrb", "tap:vin", "xmbd", "xmbc", "xmbb", "xmba",
                    "xmud", "xmuc", "xmub", "xmua", "xmrd", "xmpu", "tap:vin"],
-         below=["vin", "vo1", "pbias", "up", "rise"],
-         above=["down", "ref", "vo2", "detect"]),
+         below=["vo1", "vin", "pbias", "up"],
+         above=["ref", "vo2", "detect", "rise"]),
 ]
 
 # Rows of the first stage, with the input pair in common centroid
 STAGE1 = [
     dict(name="stage1_misc_n",
-         elements=["tap:vss", "xrepd", "xrepf", "xrepr", "xrept", "xbsink", "xbdiode", "tap:vss",
-                   "xboost", "xholdleak", "tap:vss", "xrsink", "xrdiode", "xrboost", "tap:vss"],
+         elements=["tap:vss", "xrepd", "xrept", "xbsink", "xbdiode", "tap:vss", "xholdleak", "tap:vss",
+                   "xrsink", "xrdiode", "tap:vss"],
          below=["vss", "repd", "nbias"],
-         above=["foldf", "cc", "reptail", "bsense", "hold", "release"]),
-    dict(name="stage1_sinks",
-         elements=["tap:vss", "xsinkf1", "xsinkr1", "xsinkf2", "tap:vss", "xsinkr2", "xsinkf3",
-                   "xsinkr3", "tap:vss", "xcasnf", "xcasnr", "tap:vss"],
-         below=["vss", "nbias"],
-         above=["foldf", "cc", "ncascode", "mirror", "vo1"]),
+         above=["reptail", "bsense", "hold", "release"]),
+    dict(name="stage1_sinks_a",
+         elements=["tap:vss", "xboost", "xsinkf1", "xsinkr1", "xsinkf2", "xrboost", "tap:vss", "xcasnf", "tap:vss"],
+         below=["vss", "nbias", "bsense", "release"],
+         above=["cc", "foldf", "ncascode", "mirror"]),
+    dict(name="stage1_sinks_b",
+         elements=["tap:vss", "xcasnr", "tap:vss", "xsinkr2", "xsinkf3", "xsinkr3", "xrepf", "xrepr", "tap:vss"],
+         below=["vss", "nbias", "repd"],
+         above=["cc", "foldf", "ncascode", "vo1"]),
     dict(name="stage1_pair_a",
          elements=["tap:tail", "dummy:xinf1", "xinf1", "xinr1", "xinr2", "xinf2", "dummy:xinf1"],
-         below=["tail", "foldf", "cc"],
-         above=["fb", "vref"]),
+         below=["vref", "tail", "foldf", "cc"],
+         above=["fb"]),
     dict(name="stage1_pair_b",
          elements=["tap:tail", "dummy:xinf1", "xinr3", "xinf3", "xinf4", "xinr4", "dummy:xinf1"],
-         below=["tail", "foldf", "cc"],
-         above=["fb", "vref"]),
+         below=["fb"],
+         above=["vref", "tail", "foldf", "cc"]),
+    dict(name="stage1_detect",
+         elements=["tap:btail", "xbfb", "xbref", "tap:rtail", "xrref", "xrfb",
+                   "tap:vin", "xbtail", "xrtail", "tap:vin"],
+         below=["fb", "vin", "pbias", "vref"],
+         above=["btail", "rtail", "bsense", "release", "vss"]),
     dict(name="stage1_loads",
-         elements=["tap:vin", "xloadf1", "xloadr1", "xloadf2", "tap:vin", "xloadr2", "xloadf3",
-                   "xloadr3", "tap:vin", "xcaspf", "xcaspr", "tap:vin"],
+         elements=["tap:vin", "xcaspr", "xcaspf", "tap:vin", "xloadf1", "xloadr1", "xloadf2", "tap:vin",
+                   "xloadr2", "xloadf3", "xloadr3", "tap:vin"],
          below=["vin", "mirror"],
          above=["topf", "topr", "pcascode", "mirror", "vo1"]),
     dict(name="stage1_misc_p",
-         elements=["tap:vin", "xtail", "xreptm", "xreptd", "xrep", "xbtail", "xrtail", "tap:vin", "xholdup",
-                   "xholdvo1", "xholdvo2", "tap:vin",
-                   "tap:btail", "xbfb", "xbref", "tap:rtail", "xrref", "xrfb"],
-         below=["vin", "pbias", "reptail", "vo2", "hold", "fb", "vref"],
-         above=["tail", "repd", "btail", "rtail", "vo1", "bsense", "release", "vss"]),
+         elements=["tap:vin", "xholdvo1", "xholdvo2", "xholdup", "xtail", "xreptm", "xreptd", "xrep", "tap:vin"],
+         below=["vin", "pbias", "reptail", "vo2", "hold"],
+         above=["tail", "repd", "vo1"]),
 ]
 
 # Sub pass device
@@ -122,26 +134,57 @@ DISCHARGE = [
          above=["bleed", "strong"]),
 ]
 
-# Capacitors, Cc and Cm of the core with the hold capacitors of the first stage
+# Capacitors, Cc with the hold capacitor of the first stage, and Cm
 CAPS = [
-    dict(name="caps",
-         elements=["xcc", "xcm", "xstage1/xholdcap"],
-         below=["cc", "vout", "vo2", "vss", "xstage1/hold"],
+    dict(name="caps_cc",
+         elements=["xcc", "xstage1/xholdcap"],
+         below=["cc", "vout", "vss", "xstage1/hold"],
+         above=[]),
+    dict(name="caps_cm",
+         elements=["xcm"],
+         below=["vo2", "vout"],
          above=[]),
 ]
 
-# Blocks from the bottom up: (instance in ldo_core, its rows)
-FLOORPLAN = [("xffota", FFOTA), ("xstage2", STAGE2), ("xstage1", STAGE1), ("xdischarge", DISCHARGE),
-             ("xsub", PASS), ("", CAPS)]
+# Blocks: (instance in ldo_core, its rows)
+BLOCKS = [("xffota", FFOTA), ("xstage2", STAGE2), ("xstage1", STAGE1), ("xdischarge", DISCHARGE),
+          ("xsub", PASS), ("", CAPS)]
+
+
+# Floorplan
+class Stack:
+    """Rows and parts stacked from the bottom up, left aligned unless align is "right"."""
+    def __init__(self, *parts, align="left"):
+        self.parts, self.align = parts, align
+
+
+class Beside:
+    """Parts set side by side from left to right, bottom aligned."""
+    def __init__(self, *parts):
+        self.parts = parts
+
+
+# Stage2 and the feedforward OTA on the left with the OTA's inputs beside the input pair,
+# the first stage on the right under Cc, and the sub pass and discharge over the OTA
+FLOORPLAN = Beside(
+    Stack("stage2_sense", "stage2_n", "stage2_chains", "stage2_p", "stage1_misc_p", "ffota_n", "ffota_p",
+          Beside("discharge_n", "discharge_p", "pass_sub"), align="right"),
+    Stack("stage1_loads", "stage1_misc_n", "stage1_sinks_a", "stage1_sinks_b",
+          Beside(Stack("stage1_pair_a", "stage1_pair_b"), "stage1_detect"), Beside("caps_cc", "caps_cm")),
+)
 
 # Lane and riser widths other than the default, for the supply and output currents
 WIDE = {"vin": 0.8, "vss": 0.8, "vout": 0.8}
+
+# Space kept round the lanes, risers and bridges of the nets whose capacitance matters most
+QUIET = {"fb": 1.0, "vref": 1.0, "cc": 1.0, "vo1": 1.0}
 
 # Layers
 L = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0),
-    "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
 }
 
 # Rules and pitches (um)
@@ -153,8 +196,11 @@ LANE = 0.3
 LANE_SPACE = 0.3
 FIRST_LANE = 0.9     # from the active edge, past the gate contacts
 ROW_SPACE = 1.5      # between the outer lanes of two rows
+COLUMN_GAP = 3.5     # between columns, at least WELL_GAP
 RISER = 0.3
 RISER_SPACE = 0.3
+BRIDGE = 0.3
+BRIDGE_SPACE = 0.3
 STUB = 0.16
 CUT = 0.19
 POLY_PITCH = 0.38    # added to l for each finger
@@ -374,10 +420,19 @@ class Row:
         self.kind = "cap" if "cap" in kinds else "p" if kinds & {"pmos", "ntap"} else "n"
         if self.kind == "p" and kinds & {"nmos", "ptap"} or self.kind == "cap" and kinds - {"cap"}:
             raise SystemExit(f"{name}: a row holds PMOS with n-taps, NMOS with p-taps, or capacitors")
-        self.xs = []
         self.height = max(e.height for e in elements)
+        self.below_offsets, below_depth = lane_offsets(below)
+        self.above_offsets, above_depth = lane_offsets(above)
+        self.below_depth = below_depth if below else 0.0
+        self.above_depth = above_depth if above else 1.0
+        self.width = self.place(0.0)
 
-    def place(self, x):
+    def size(self):
+        return self.width, self.below_depth + self.height + self.above_depth
+
+    def place(self, x, y=0.0, region=None):
+        """Set the elements' x from the left edge and the lanes' y from the bottom of the band."""
+        self.xs, self.region, start = [], region, x
         previous = None
         for element in self.elements:
             if previous is not None:
@@ -385,7 +440,40 @@ class Row:
             self.xs.append(x)
             x += element.width
             previous = element
-        return x
+        self.base = y + self.below_depth
+        self.lane_y = {("below", net): self.base - offset for net, offset in self.below_offsets.items()}
+        self.lane_y.update({("above", net): self.base + self.height + offset
+                            for net, offset in self.above_offsets.items()})
+        return x - start
+
+
+def size(part, rows):
+    """Width and height of a row, Stack or Beside."""
+    if isinstance(part, str):
+        return rows[part].size()
+    sizes = [size(child, rows) for child in part.parts]
+    if isinstance(part, Stack):
+        return max(w for w, _ in sizes), sum(h for _, h in sizes) + ROW_SPACE * (len(sizes) - 1)
+    return sum(w for w, _ in sizes) + COLUMN_GAP * (len(sizes) - 1), max(h for _, h in sizes)
+
+
+def place(part, rows, x, y, region):
+    """Place a part at its lower left corner. Its lanes and risers stay within region (x0, x1)."""
+    if isinstance(part, str):
+        rows[part].place(x, y, region)
+        return [rows[part]]
+    placed = []
+    total, _ = size(part, rows)
+    for child in part.parts:
+        width, height = size(child, rows)
+        if isinstance(part, Stack):
+            shift = total - width if part.align == "right" else 0.0
+            placed += place(child, rows, x + shift, y, region)
+            y += height + ROW_SPACE
+        else:
+            placed += place(child, rows, x, y, (x, x + width))
+            x += width + COLUMN_GAP
+    return placed
 
 
 def gap(left, right):
@@ -400,12 +488,15 @@ def gap(left, right):
 
 def lane_offsets(nets):
     """Centre of each lane from the channel's edge next to its row, in order."""
-    offsets, at = {}, FIRST_LANE
+    offsets, at, previous = {}, FIRST_LANE, None
     for net in nets:
+        if previous is not None:
+            at += max(LANE_SPACE, QUIET.get(previous, 0.0), QUIET.get(net, 0.0))
         width = WIDE.get(net, LANE)
         offsets[net] = at + width / 2 - LANE / 2
-        at += width + LANE_SPACE
-    return offsets, at - LANE_SPACE
+        at += width
+        previous = net
+    return offsets, at
 
 
 def global_net(block, net, mappings):
@@ -442,8 +533,8 @@ def element(block, entry, devices, mappings):
 
 
 def build_rows(devices, mappings):
-    rows, placed = [], set()
-    for block, table in FLOORPLAN:
+    rows, placed = {}, set()
+    for block, table in BLOCKS:
         for spec in table:
             elements = []
             for entry in spec["elements"]:
@@ -459,11 +550,19 @@ def build_rows(devices, mappings):
                     part.set_kind(tap)
             below = [global_net(block, net, mappings) for net in spec["below"]]
             above = [global_net(block, net, mappings) for net in spec["above"]]
-            rows.append(Row(spec["name"], block, elements, below, above))
+            if spec["name"] in rows:
+                raise SystemExit(f"row {spec['name']} is named twice")
+            rows[spec["name"]] = Row(spec["name"], block, elements, below, above)
     missing = sorted(f"{b or TOP}/{n}" for b, n in set(devices) - placed)
     if missing:
         raise SystemExit("not placed: " + " ".join(missing))
     return rows
+
+
+def floorplan_rows(part):
+    if isinstance(part, str):
+        return [part]
+    return [name for child in part.parts for name in floorplan_rows(child)]
 
 
 class Joins:
@@ -491,20 +590,21 @@ def draw(devices, mappings):
     lanes = defaultdict(list)      # net: [(y, x0, x1, width)]
     pin_nodes = defaultdict(list)  # net: [node]
 
-    # Place the rows from the bottom up
-    y = 0.0
-    for row in rows:
-        below, below_depth = lane_offsets(row.below)
-        above, above_depth = lane_offsets(row.above)
-        base = y + (below_depth if row.below else 0.0)
-        row.base = base
-        row.place(0.0)
-        row.lane_y = {("below", net): base - offset for net, offset in below.items()}
-        row.lane_y.update({("above", net): base + row.height + offset for net, offset in above.items()})
-        y = base + row.height + (above_depth if row.above else 1.0) + ROW_SPACE
+    # Place the floorplan
+    names = floorplan_rows(FLOORPLAN)
+    for name in sorted(set(names)):
+        if name not in rows:
+            raise SystemExit(f"row {name} is in the floorplan but in no table")
+        if names.count(name) > 1:
+            raise SystemExit(f"row {name} is in the floorplan twice")
+    left_out = sorted(set(rows) - set(names))
+    if left_out:
+        raise SystemExit("rows not in the floorplan: " + " ".join(left_out))
+    width, _ = size(FLOORPLAN, rows)
+    placed = place(FLOORPLAN, rows, 0.0, 0.0, (0.0, width))
 
     # Draw the elements, their pins and the joins between neighbours
-    for row in rows:
+    for row in placed:
         spans = defaultdict(list)
         for index, (element, x) in enumerate(zip(row.elements, row.xs)):
             element.draw(kit, top, x, row.base)
@@ -528,22 +628,19 @@ def draw(devices, mappings):
         row.spans = spans
         wells_and_implants(top, row)
 
-    # Lanes and risers
-    columns = []
-    for net in sorted({net for row in rows for (_, net) in row.lane_y}):
-        entries = [(row, side) for row in rows for (side, n) in row.lane_y if n == net]
-        xs = [x for row, side in entries for x in row.spans.get((side, net), [])]
-        riser_x = None
+    # Lanes, risers and bridges, clear of the capacitors' via stacks
+    metal3, metal4 = obstacles(top, "Metal3"), obstacles(top, "Metal4")
+    for net in sorted({net for row in placed for (_, net) in row.lane_y}):
+        entries = [(row, side) for row in placed for (side, n) in row.lane_y if n == net]
+        risers = {}
         if len(entries) > 1:
-            ys = [row.lane_y[(side, net)] for row, side in entries]
-            width = WIDE.get(net, RISER)
-            riser_x = choose_column(columns, sum(xs) / len(xs) if xs else 0.0, min(ys), max(ys), width)
-            box(top, "Metal3", riser_x - width / 2, min(ys) - width / 2 - 0.1, riser_x + width / 2, max(ys) + width / 2 + 0.1)
+            risers = connect(top, net, entries, metal3, metal4)
             for row, side in entries:
                 joins.join(("lane", row.name, side, net), ("riser", net))
         for row, side in entries:
             lane_y = row.lane_y[(side, net)]
             width = WIDE.get(net, LANE)
+            riser_x = risers.get((row.name, side))
             here = row.spans.get((side, net), []) + ([riser_x] if riser_x is not None else [])
             if not here:
                 print(f"note: lane {net} below/above {row.name} reaches no pin")
@@ -571,7 +668,91 @@ def draw(devices, mappings):
         text = db.Text(net, db.Trans(db.Point(nm((x0 + x1) / 2), nm(lane_y))))
         top.shapes(layout.layer(*L["Metal2.text"])).insert(text)
 
-    return layout, rows
+    return layout, placed
+
+
+def obstacles(cell, layer):
+    """Boxes (x0, x1, y0, y1, space) in um of what is already drawn on a layer."""
+    layout = cell.layout()
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*L[layer]))).merged()
+    return [(b.left * layout.dbu, b.right * layout.dbu, b.bottom * layout.dbu, b.top * layout.dbu, 0.0)
+            for b in (polygon.bbox() for polygon in region.each())]
+
+
+def free(boxes, x0, x1, y0, y1, space):
+    """True when a box keeps its space, and the space of each box drawn, from every box drawn."""
+    for b0, b1, c0, c1, keep in boxes:
+        clearance = max(space, keep)
+        if not (x1 + clearance <= b0 or x0 - clearance >= b1 or y1 + clearance <= c0 or y0 - clearance >= c1):
+            return False
+    return True
+
+
+def groups_by_region(entries, margin):
+    """Lanes that one riser can reach, with the x range that they share."""
+    groups = []
+    for row, side in sorted(entries, key=lambda entry: entry[0].region):
+        low, high = row.region[0] + margin, row.region[1] - margin
+        if groups and min(high, groups[-1][1][1]) - max(low, groups[-1][1][0]) >= 0:
+            members, (x0, x1) = groups[-1]
+            groups[-1] = (members + [(row, side)], (max(low, x0), min(high, x1)))
+        else:
+            groups.append(([(row, side)], (low, high)))
+    return groups
+
+
+def connect(cell, net, entries, metal3, metal4):
+    """Draw a riser for each group of a net's lanes, and a bridge between the risers of several groups.
+    Return the riser's x for each lane, keyed by (row, side)."""
+    width, bridge = WIDE.get(net, RISER), WIDE.get(net, BRIDGE)
+    keep = QUIET.get(net, 0.0)
+    groups = []
+    for members, (x0, x1) in groups_by_region(entries, width / 2 + 0.4):
+        ys = [row.lane_y[(side, net)] for row, side in members]
+        xs = [x for row, side in members for x in row.spans.get((side, net), [])]
+        preferred = sum(xs) / len(xs) if xs else (x0 + x1) / 2
+        groups.append((members, min(ys), max(ys), preferred, (x0, x1)))
+
+    levels = [None] if len(groups) == 1 else bridge_levels(groups)
+    for level in levels:
+        risers = []
+        for members, low, high, preferred, span in groups:
+            if level is not None:
+                low, high = min(low, level), max(high, level)
+            extent = (low - width / 2 - 0.1, high + width / 2 + 0.1)
+            x = choose_column(metal3, preferred, span, extent, width, max(RISER_SPACE, keep))
+            if x is None:
+                break
+            risers.append((x, extent))
+        else:
+            if level is not None:
+                xs = [x for x, _ in risers]
+                reach = (min(xs) - width / 2, max(xs) + width / 2, level - bridge / 2, level + bridge / 2)
+                if not free(metal4, *reach, max(BRIDGE_SPACE, keep)):
+                    continue
+                metal4.append(reach + (keep,))
+                box(cell, "Metal4", reach[0], reach[2], reach[1], reach[3])
+                for x in xs:
+                    cuts(cell, "Via3", x - width / 2, level - bridge / 2, x + width / 2, level + bridge / 2)
+            for x, (y0, y1) in risers:
+                metal3.append((x - width / 2, x + width / 2, y0, y1, keep))
+                box(cell, "Metal3", x - width / 2, y0, x + width / 2, y1)
+            return {(row.name, side): x for (members, *_), (x, _) in zip(groups, risers) for row, side in members}
+    raise SystemExit(f"no room for the risers of {net}")
+
+
+def bridge_levels(groups):
+    """Heights for a bridge, those that add the least riser first."""
+    spans = [(low, high) for _, low, high, _, _ in groups]
+
+    def added(y):
+        return sum(max(0.0, low - y, y - high) for low, high in spans)
+    bottom, top = min(low for low, _ in spans), max(high for _, high in spans)
+    levels = [round((bottom - 10.0 + 0.3 * step) / GRID) * GRID for step in range(int((top - bottom + 20.0) / 0.3))]
+    least = min(added(y) for y in levels)
+    best = [y for y in levels if added(y) <= least + 1e-6]
+    centre = sum(best) / len(best)
+    return sorted(levels, key=lambda y: (round(added(y), 1), abs(y - centre)))[:600]
 
 
 def pick_side(row, pin):
@@ -626,17 +807,16 @@ def wells_and_implants(cell, row):
             box(cell, layer, x0 - margin, row.base - end, x1 + margin, row.base + height + end)
 
 
-def choose_column(columns, preferred, y0, y1, width):
-    """The free riser position nearest the preferred x, on a 0.05 um grid."""
-    low, high = y0 - 1.0, y1 + 1.0
-    for step in range(4000):
+def choose_column(metal3, preferred, span, extent, width, space):
+    """The free riser position nearest the preferred x within span, on a 0.05 um grid, or None."""
+    low, high = span
+    start = min(max(preferred, low), high)
+    for step in range(int((high - low) / 0.3) + 2):
         for sign in (1, -1):
-            x = round((preferred + sign * step * 0.3) / 0.05) * 0.05
-            if all(x + width / 2 + RISER_SPACE <= c0 or x - width / 2 - RISER_SPACE >= c1 or high <= r0 or low >= r1
-                   for c0, c1, r0, r1 in columns):
-                columns.append((x - width / 2, x + width / 2, low, high))
+            x = round((start + sign * step * 0.3) / 0.05) * 0.05
+            if low <= x <= high and free(metal3, x - width / 2, x + width / 2, extent[0], extent[1], space):
                 return x
-    raise SystemExit("no room for a riser")
+    return None
 
 
 def check(pin_nodes, joins):
