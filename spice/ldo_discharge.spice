@@ -2,19 +2,19 @@
 .subckt ldo_discharge vin vss vo1 vout release nbias
 
 * sink driven by the release detector
-* Mirrors the detector's excess x16, x8 and x16, about 20 uA at tt once fb
+* Mirrors the detector's excess x4, x8 and x32, about 40 uA at tt once fb
 * is well above vref. It is off in regulation, because the detector trips
-* near 50 mV of error at fb.
-xrelease1 fast release vss vss sg13_hv_nmos w=8u l=0.45u    $ x16 of the detector diode
+* near 25 mV of error at fb.
+xrelease1 fast release vss vss sg13_hv_nmos w=4u l=0.45u    $ x4 of the detector diode
 xfastdiode fast fast vin vin sg13_hv_pmos w=2u l=1u
 xfastgain strong fast vin vin sg13_hv_pmos w=16u l=1u    $ x8
 xstrongdiode strong strong vss vss sg13_hv_nmos w=2u l=0.45u
-xstrongsink vout strong vss vss sg13_hv_nmos w=32u l=0.45u ng=4    $ x16
+xstrongsink vout strong vss vss sg13_hv_nmos w=64u l=0.45u ng=8    $ x32
 
 * bleed driven by the loop
 * A replica of 1/10 of the sub pass is compared with I_B/4, so the bleed
 * conducts once the sub pass carries less than about 0.1 uA at tt, below
-* the divider current at every corner. It takes out the last 50 mV that the
+* the divider current at every corner. It takes out the last 50 mV at vout that the
 * detector leaves, and is kept weak because the sense node needs about
 * 1 us to trip; a 12 uA sink here set off a relaxation oscillation at 1 uA.
 xsense sense vo1 vin vin sg13_hv_pmos w=12u l=0.4u ng=2    $ 1/10 of the sub pass at its L

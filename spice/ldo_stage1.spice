@@ -73,14 +73,19 @@ xholdvo1 vo1 hold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coup
 xholdvo2 vo2 hold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coupling of Cm as VIN ramps
 
 * release slew boost
-* A 1:4 pair trips near 50 mV of error with fb above vref. The excess over
-* I_B/2 sits on the diode release, which ldo_discharge mirrors into its
-* sink on vout, and is mirrored x32 into the fold here, so the mirror lifts
-* vo1 harder and vout can fall at (I_tail + I_boost)/Cc. It idles at zero.
-xrtail rtail pbias vin vin sg13_hv_pmos w=2u l=4u    $ I_B, one unit
+* A 1:2 pair trips near 25 mV of error with fb above vref. The fb side is
+* mirrored back onto release, so release is pulled down hard below the trip
+* point and only the excess reaches the diode above it. ldo_discharge mirrors
+* that excess into its sink on vout, and it is mirrored x8 into the fold here,
+* so the mirror lifts vo1 harder and vout can fall at (I_tail + I_boost)/Cc.
+* A plain I_B sink in place of the mirror held the sink on for about 2 us
+* after fb came back, because near the trip point only a few nA discharged
+* release.
+xrtail rtail pbias vin vin sg13_hv_pmos w=4u l=4u    $ 2 I_B
 xrref release vref rtail rtail sg13_hv_pmos w=1u l=2u
-xrfb vss fb rtail rtail sg13_hv_pmos w=4u l=2u    $ 4x the vref side sets the 50 mV threshold
-xrsink release nbias vss vss sg13_hv_nmos w=1u l=4u    $ I_B/2
-xrdiode release release vss vss sg13_hv_nmos w=0.5u l=0.45u    $ short, so the small release node moves quickly
-xrboost foldf release vss vss sg13_hv_nmos w=16u l=0.45u ng=2    $ x32 of the diode
+xrfb rfb fb rtail rtail sg13_hv_pmos w=2u l=2u    $ 2x the vref side sets the 25 mV threshold
+xrfbdiode rfb rfb vss vss sg13_hv_nmos w=2u l=4u    $ 8 um2 for a threshold spread of a few mV
+xrfbmirror release rfb vss vss sg13_hv_nmos w=2u l=4u
+xrdiode release release vss vss sg13_hv_nmos w=1u l=0.45u
+xrboost foldf release vss vss sg13_hv_nmos w=8u l=0.45u    $ x8 of the diode
 .ends
