@@ -35,13 +35,13 @@ xdut vin_stage 0 vo1 vo2 nbias pbias ldo_stage2
 
 * read the supply
 * Every reset drops the save list, so it is repeated before each analysis.
-save v(supply) v(vo1) v(vo2) v(xdut.detect) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
 op
 let vin_level = v(supply)
 set vin_v = $&vin_level
 
 * find the vo2 level where the main pass carries 1 mA
-save v(supply) v(vo1) v(vo2) v(xdut.detect) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
 dc vhold 0 $vin_v 2m
 meas dc vo2_start_v find v(vo2) when i(vmain)=1e-3
 set vo2_v = $&vo2_start_v
@@ -49,26 +49,34 @@ set vo2_v = $&vo2_start_v
 * sweep vo1 with vo2 held there
 alterparam vo2_hold = $vo2_v
 reset
-save v(supply) v(vo1) v(vo2) v(xdut.detect) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
 dc vdrive 0 $vin_v 1m
 let inet = i(vhold)
 let isub = i(vsub)
 meas dc vo1_on_v find v(vo1) when inet=0
 meas dc ion find isub when inet=0
 meas dc vo1_noload_v find v(vo1) when isub=0.4e-6
+
+* trip point of the pull-down boost, with 1 mA already in the main pass
 let iboostdc = @n.xdut.xmp.nsg13_hv_nmos[ids]
-meas dc iboost_on find isub when iboostdc=100n
+if vecmax(iboostdc) > 100n
+  meas dc iboost_on find isub when iboostdc=100n
+  let boost_ratio = iboost_on / ion
+  echo "stage2_boost_ratio = $&boost_ratio"
+else
+  echo "the pull-down boost stays under 100 nA over the sweep, so no trip figure"
+end
+
 set vo1_on = $&vo1_on_v
 set vo1_noload = $&vo1_noload_v
 set ion_a = $&ion
-set boost_on_a = $&iboost_on
 
 * hold the threshold and read the idle boost and ground currents
 alterparam vo1_start = $vo1_on
 alterparam vo1_floor = $vo1_on
 alterparam vo2_start = $vo2_v
 reset
-save v(supply) v(vo1) v(vo2) v(xdut.detect) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
 tran 10n 5u
 let iboost = @n.xdut.xmp.nsg13_hv_nmos[ids]
 let iboostup = @n.xdut.xmpu.nsg13_hv_pmos[ids]
@@ -84,30 +92,31 @@ echo "stage2_ignd_ua = $&ignd_ua"
 * print the threshold only if the transient agrees with the sweep
 * At slow_cold both sweeps start from ngspice's transient operating point.
 let ion_ua = $ion_a*1e6
-let boost_ratio = $boost_on_a/$ion_a
 if abs(inet_avg) < 5e-9
   echo "stage2_ion_ua = $&ion_ua"
-  echo "stage2_boost_ratio = $&boost_ratio"
 else
   echo "vo2 is not balanced at the swept threshold, so no threshold figure"
 end
 
-* step vo1 to its floor and let vo2 go
-* The hold opens to 1e15 ohm, and .ic starts vo2 at its 1 mA level.
+* step vo1 from its no-load level to its floor and let vo2 go
+* This is the light-to-heavy load step, so vo2 starts at VIN as it rests at
+* light load, and the hold opens to 1e15 ohm.
+alterparam vo1_start = $vo1_noload
 alterparam vo1_floor = 0.35
-alterparam vo2_start = $vo2_v
+alterparam vo2_start = $vin_v
 alterparam rhold = 1e15
 reset
-save v(supply) v(vo1) v(vo2) v(xdut.detect) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
 tran 0.2n 600n
 meas tran vo2_before find v(vo2) at=195n
-let drift = abs(vo2_before - $vo2_v)
+let drift = abs(vo2_before - $vin_v)
 
-* vo1 reaches its floor at 250 ns; read the fall of vo2 50 ns and 300 ns later
+* vo1 reaches its floor at 250 ns; read the fall of vo2 50 ns later and its steepest slope
 meas tran vo2_50n find v(vo2) at=300n
-meas tran vo2_300n find v(vo2) at=550n
+let fall = -deriv(v(vo2))
+meas tran steepest max fall from=250n to=550n
 let fall50 = (vo2_before - vo2_50n) * 1000
-let slew = (vo2_before - vo2_300n) / 0.3
+let slew = steepest / 1e6
 if drift < 0.02
   echo "stage2_slew_vus = $&slew"
   echo "stage2_fall_50ns_mv = $&fall50"
@@ -120,7 +129,7 @@ alterparam vo1_start = $vo1_noload
 alterparam vo1_floor = $vo1_noload
 alterparam vo2_start = $vin_v
 reset
-save v(supply) v(vo1) v(vo2) v(xdut.detect) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
 tran 0.1u 40u
 meas tran iq_avg avg i(vstage) from=30u to=40u
 meas tran imain_avg avg i(vmain) from=30u to=40u

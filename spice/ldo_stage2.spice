@@ -1,83 +1,113 @@
 * LDO second stage
 .subckt ldo_stage2 vin vss vo1 vo2 nbias pbias
 
-* sense the sub pass current for the pull-down
-xm15a down vo1 m15_1 vin sg13_hv_pmos w=0.3u l=0.4u ; 7 in series at the sub pass L, sub pass / 2800
-xm15b m15_1 vo1 m15_2 vin sg13_hv_pmos w=0.3u l=0.4u
-xm15c m15_2 vo1 m15_3 vin sg13_hv_pmos w=0.3u l=0.4u
-xm15d m15_3 vo1 m15_4 vin sg13_hv_pmos w=0.3u l=0.4u
-xm15e m15_4 vo1 m15_5 vin sg13_hv_pmos w=0.3u l=0.4u
-xm15f m15_5 vo1 m15_6 vin sg13_hv_pmos w=0.3u l=0.4u
-xm15g m15_6 vo1 vin vin sg13_hv_pmos w=0.3u l=0.4u
+* build the local reference
+* I_ON is not taken from I_B, which spreads 0.53 to 1.8 times over the corners
+* and by about 10 % over mismatch. The loop holds gate one VGS of xsense above
+* vss, so xres carries VGS/R, which moves little over the corners because VT
+* and rhigh both fall with temperature. nbias only feeds the error node.
+xres gate vss vss rhigh w=0.5u l=2000u ; 6.5 Mohm, 80 nA through xdrive at tt
+xsense fold gate degen vss sg13_hv_nmos w=2u l=4u ; 8 um2 keeps its VT spread near 0.5 % of VGS
+xdegen degen vss vss rhigh w=0.5u l=620u ; 2 Mohm, cuts the loop gain at fast_hot to about a quarter
+xfold fold fold vin vin sg13_hv_pmos w=2u l=8u ; unit density of xturn
+xturn ref_err fold vin vin sg13_hv_pmos w=2u l=8u ; 1:1 with xfold
+xerr ref_err nbias vss vss sg13_hv_nmos w=2u l=4u ; one nbias unit, still above the need of xunit at slow_cold
+xunit ref_err ref_err vin vin sg13_hv_pmos w=0.8u l=16u ; unit of 20 nA at tt, 12.8 um2 for matching
+xdrivea gate ref_err vin vin sg13_hv_pmos w=0.8u l=16u ; four units
+xdriveb gate ref_err vin vin sg13_hv_pmos w=0.8u l=16u
+xdrivec gate ref_err vin vin sg13_hv_pmos w=0.8u l=16u
+xdrived gate ref_err vin vin sg13_hv_pmos w=0.8u l=16u
 
-* mirror it 3:1 onto vo2
-xm13a down down vss vss sg13_hv_nmos w=2u l=4u ; three units against one, 8 um2 each for matching
-xm13b down down vss vss sg13_hv_nmos w=2u l=4u
-xm13c down down vss vss sg13_hv_nmos w=2u l=4u
-xm14 vo2 down vss vss sg13_hv_nmos w=2u l=4u ; pull-down, 60 nA at I_ON, long L for output resistance
+* set the dominant pole on ref_err
+* With much less cap here the loop rings at fast_hot, where nbias and so the
+* loop gain are highest.
+xcref ref_err vin cap_cmim w=36u l=36u ; 1.9 pF
 
-* subtract a second sub pass replica from I_B2
-xm9a up vo1 m9_1 vin sg13_hv_pmos w=0.3u l=0.4u ; 15 in series, sub pass / 4500, about 100 nA at I_ON
-xm9b m9_1 vo1 m9_2 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9c m9_2 vo1 m9_3 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9d m9_3 vo1 m9_4 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9e m9_4 vo1 m9_5 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9f m9_5 vo1 m9_6 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9g m9_6 vo1 m9_7 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9h m9_7 vo1 m9_8 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9i m9_8 vo1 m9_9 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9j m9_9 vo1 m9_10 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9k m9_10 vo1 m9_11 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9l m9_11 vo1 m9_12 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9m m9_12 vo1 m9_13 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9n m9_13 vo1 m9_14 vin sg13_hv_pmos w=0.3u l=0.4u
-xm9o m9_14 vo1 vin vin sg13_hv_pmos w=0.3u l=0.4u
-xm10a up nbias vss vss sg13_hv_nmos w=2u l=4u ; four nbias units, I_B2 = 160 nA at tt
-xm10b up nbias vss vss sg13_hv_nmos w=2u l=4u
-xm10c up nbias vss vss sg13_hv_nmos w=2u l=4u
-xm10d up nbias vss vss sg13_hv_nmos w=2u l=4u
+* start the reference
+* The cap holds ref_err near VIN at power-up and the single nbias unit would
+* take about 70 us to pull it down at slow_cold. kick stays high until the
+* units conduct, and xstart pulls ref_err down meanwhile. kick is released by
+* a current ratio rather than a VT, so that the release stays clear of the
+* operating point at slow_cold under mismatch.
+xkick kick pbias vin vin sg13_hv_pmos w=0.3u l=8u ; under a tenth of pbias, 3 nA at tt
+xkickoff kick bref vss vss sg13_hv_nmos w=1u l=8u ; copy of xmd, 40 nA at tt against 3 nA
+xstart ref_err kick vss vss sg13_hv_nmos w=0.5u l=2u ; a few uA, small gate
 
-* mirror the remainder 1:1 onto vo2
-xm11 up up vin vin sg13_hv_pmos w=2u l=4u ; carries I_B2 - I9, unit size for matching
-xm12 vo2 up vin vin sg13_hv_pmos w=2u l=4u ; pull-up, holds vo2 at VIN below I_ON
+* pull up vo2
+xupa vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u ; eight units, 160 nA at tt
+xupb vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
+xupc vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
+xupd vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
+xupe vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
+xupf vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
+xupg vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
+xuph vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
 
-* local reference for both boost thresholds
-* Keep the sinks' gate on a local diode with about 0.35 pF of gate on it.
-* On nbias, or on a small node, the drain overlap couples the detector swing
-* back into the gate and the sink follows the replica.
-xmra ref pbias vin vin sg13_hv_pmos w=2u l=4u ; two pbias units feed the local reference
-xmrb ref pbias vin vin sg13_hv_pmos w=2u l=4u
-xmd ref ref vss vss sg13_hv_nmos w=1u l=8u ; reference diode, 80 nA at tt, 8 um2 for matching
+* sense the sub pass current
+xm15a down vo1 m15_1 vin sg13_hv_pmos w=0.84u l=0.4u ; 7 in series at the sub pass L, sub pass / 1000
+xm15b m15_1 vo1 m15_2 vin sg13_hv_pmos w=0.84u l=0.4u
+xm15c m15_2 vo1 m15_3 vin sg13_hv_pmos w=0.84u l=0.4u
+xm15d m15_3 vo1 m15_4 vin sg13_hv_pmos w=0.84u l=0.4u
+xm15e m15_4 vo1 m15_5 vin sg13_hv_pmos w=0.84u l=0.4u
+xm15f m15_5 vo1 m15_6 vin sg13_hv_pmos w=0.84u l=0.4u
+xm15g m15_6 vo1 vin vin sg13_hv_pmos w=0.84u l=0.4u
 
-* pull-down boost, proportional to the sub pass current above 1.7 I_ON
-* A replica against a 640 nA sink idles at zero in steady state; on a load
-* step vo1 falls to its floor and the excess, mirrored x3, pulls vo2 down.
-xmba detect vo1 mb_1 vin sg13_hv_pmos w=0.3u l=0.4u ; 4 in series, sub pass / 1200
-xmbb mb_1 vo1 mb_2 vin sg13_hv_pmos w=0.3u l=0.4u
-xmbc mb_2 vo1 mb_3 vin sg13_hv_pmos w=0.3u l=0.4u
-xmbd mb_3 vo1 vin vin sg13_hv_pmos w=0.3u l=0.4u
-xms detect ref vss vss sg13_hv_nmos w=8u l=8u ng=8 ; eight diode fingers, 640 nA, trips near 1.7 I_ON
-xmdd detect detect vss vss sg13_hv_nmos w=1u l=1u ; takes the excess
-xmp vo2 detect vss vss sg13_hv_nmos w=3u l=1u ; x3, about 6 uA with vo1 at its floor at tt
+* mirror it 3:1 onto vo2 as the pull-down
+* The pull-down balances the pull-up at I_ON, 3000 times the pull-up current.
+xm13a down down vss vss sg13_hv_nmos w=1.3u l=10u ; 13 um2 units, small enough to keep the pole of down above 3 MHz
+xm13b down down vss vss sg13_hv_nmos w=1.3u l=10u
+xm13c down down vss vss sg13_hv_nmos w=1.3u l=10u
+xm14 vo2 down vss vss sg13_hv_nmos w=1.3u l=10u ; one unit
 
-* pull-up boost, proportional to the sub pass current below 0.2 I_ON
-* On a load release vo1 rises to VIN while vo2 still holds the main pass on.
-* The deficit of a replica against an 80 nA sink, mirrored x25, pulls vo2 up.
-* In steady light load it carries the full 80 nA, but vo2 already sits at VIN
-* and the mirror output carries nothing.
-xmua rise vo1 mu_1 vin sg13_hv_pmos w=0.3u l=0.4u ; 4 in series, sub pass / 1200
+* pull-down boost
+* The sub pass replica is compared with a threshold near 1.4 I_ON plus a main
+* pass replica, and the excess is mirrored x12 onto vo2. The main pass
+* replica ends the boost once the main pass carries a few mA, which keeps the
+* boost from overshooting vo2 and, at heavy load, from firing on ripple. The
+* threshold source hangs on ref_err, so the swing of det cannot move it.
+xlimit top ref_err vin vin sg13_hv_pmos w=10.5u l=1u ; caps the replica near 5.5 uA at tt, so fast_hot is not overdriven
+xmba sense vo1 mb_1 vin sg13_hv_pmos w=1.6u l=0.4u ; 2 in series, sub pass / 150
+xmbb mb_1 vo1 top vin sg13_hv_pmos w=1.6u l=0.4u
+xmsense sense sense vss vss sg13_hv_nmos w=1u l=1u ; small gate, fast at a few uA
+xmcopy det sense vss vss sg13_hv_nmos w=1u l=1u ; 1:1
+xmth det ref_err vin vin sg13_hv_pmos w=40u l=4u ; 4 uA at tt, L of 4 um to track the units
+xmma det vo2 mm_1 vin sg13_hv_pmos w=1.4u l=0.4u ; 3 in series, main pass / 1500
+xmmb mm_1 vo2 mm_2 vin sg13_hv_pmos w=1.4u l=0.4u
+xmmc mm_2 vo2 vin vin sg13_hv_pmos w=1.4u l=0.4u
+xmdet det det vin vin sg13_hv_pmos w=1u l=1u ; takes the excess, small gate for speed
+xmgain pull det vin vin sg13_hv_pmos w=4u l=1u ; x4
+xmpull pull pull vss vss sg13_hv_nmos w=1u l=1u ; small gate for speed
+xmp vo2 pull vss vss sg13_hv_nmos w=3u l=1u ; x3, small drain on vo2
+
+* copy the reference for the pull-up boost and the start-up
+xrefa bref ref_err vin vin sg13_hv_pmos w=0.8u l=16u ; two units, 40 nA at tt
+xrefb bref ref_err vin vin sg13_hv_pmos w=0.8u l=16u
+xmd bref bref vss vss sg13_hv_nmos w=1u l=8u ; 8 um2 of gate holds bref against the swing of rise
+
+* pull-up boost, sub pass current below about 0.2 I_ON
+* The deficit of the replica against 80 nA is mirrored x25 onto vo2. At light
+* load vo2 sits at VIN, so the mirror output carries nothing.
+xmua rise vo1 mu_1 vin sg13_hv_pmos w=0.3u l=0.4u ; 3 in series, sub pass / 1200
 xmub mu_1 vo1 mu_2 vin sg13_hv_pmos w=0.3u l=0.4u
-xmuc mu_2 vo1 mu_3 vin sg13_hv_pmos w=0.3u l=0.4u
-xmud mu_3 vo1 vin vin sg13_hv_pmos w=0.3u l=0.4u
-xmus rise ref vss vss sg13_hv_nmos w=1u l=8u ; one diode copy, 80 nA, trips near 0.2 I_ON
-xmrd rise rise vin vin sg13_hv_pmos w=0.5u l=1u ; supplies the deficit
-xmpu vo2 rise vin vin sg13_hv_pmos w=12.5u l=1u ; x25, 2 uA at most at tt
+xmuc mu_2 vo1 vin vin sg13_hv_pmos w=0.3u l=0.4u
+xmusa rise bref vss vss sg13_hv_nmos w=1u l=8u ; two copies of xmd, 80 nA
+xmusb rise bref vss vss sg13_hv_nmos w=1u l=8u
+xmrise rise rise vin vin sg13_hv_pmos w=0.5u l=1u ; takes the deficit
+xmpu vo2 rise vin vin sg13_hv_pmos w=12.5u l=1u ; x25
 
 * add wire loads
+xwgate gate vss cparasitic c=2f
+xwfold fold vss cparasitic c=1f
+xwdegen degen vss cparasitic c=1f
+xwerr ref_err vss cparasitic c=3f
 xwdown down vss cparasitic c=2f
-xwup up vss cparasitic c=2f
-xwdetect detect vss cparasitic c=2f
-xwref ref vss cparasitic c=1f
+xwbref bref vss cparasitic c=2f
+xwsense sense vss cparasitic c=1f
+xwdet det vss cparasitic c=2f
+xwpull pull vss cparasitic c=1f
+xwtop top vss cparasitic c=1f
+xwkick kick vss cparasitic c=1f
+xwmb mb_1 vss cparasitic c=1f
 xwrise rise vss cparasitic c=2f
 xwvo2 vo2 vss cparasitic c=3f
 .ends
