@@ -32,7 +32,11 @@ PROBED = ["vo1", "cc", "release"]
 # which stacks rows into columns and sets columns side by side. A net with
 # lanes in several channels of a column gets a Metal3 riser there, and the
 # risers of one net in different columns are joined by a Metal4 bridge.
-# Sizes and nets come from the netlists.
+# Sizes and nets come from the netlists. A capacitor brings both plates down
+# to the channel below its row. A resistor is drawn as equal straight rhigh
+# segments of at most RES_SEGMENT, joined end to end, and LVS merges them
+# back into the netlist's one device. Its ends drop to the channel below, or
+# the last one to the channel above when the count of segments is odd.
 
 # Rows of the feedforward OTA
 FFOTA = [
@@ -50,28 +54,55 @@ FFOTA = [
          above=["xf", "xr", "vo2", "zf", "zr", "nf", "nr"]),
 ]
 
-# Rows of the second stage
+# Rows of the second stage, with the local reference and its resistors
 STAGE2 = [
-    dict(name="stage2_sense",
-         elements=["tap:vss", "xms", "tap:vss"],
-         below=["vss", "ref"],
-         above=["detect"]),
-    dict(name="stage2_n",
-         elements=["tap:vss", "xm13a", "xm13b", "xm13c", "xm14", "xm10a", "xm10b", "tap:vss",
-                   "xm10c", "xm10d", "xmd", "xmus", "tap:vss", "xmdd", "xmp", "tap:vss"],
-         below=["vss", "nbias", "down", "ref"],
-         above=["up", "vo2", "rise", "detect"]),
-    dict(name="stage2_chains",
+    dict(name="stage2_res",
+         elements=["xres", "xdegen"],
+         below=["vss", "gate", "degen"],
+         above=[]),
+    dict(name="stage2_cap",
+         elements=["xcref"],
+         below=["vin", "ref_err"],
+         above=[]),
+    dict(name="stage2_units_a",
+         elements=["tap:vin", "xdrivea", "xdriveb:flip", "tap:vin", "xrefa", "xunit:flip", "tap:vin"],
+         below=["vin", "gate", "bref", "ref_err"],
+         above=["ref_err"]),
+    dict(name="stage2_units_b",
+         elements=["tap:vin", "xfold:flip", "xturn", "xdrivec:flip", "tap:vin", "xrefb", "xdrived:flip", "tap:vin"],
+         below=["vin", "fold", "ref_err", "gate", "bref"],
+         above=["ref_err", "fold"]),
+    dict(name="stage2_up_a",
+         elements=["tap:vin", "xupa", "xupb:flip", "tap:vin", "xupc", "xupd:flip", "tap:vin"],
+         below=["vin"],
+         above=["vo2", "ref_err"]),
+    dict(name="stage2_up_b",
+         elements=["tap:vin", "xupe", "xupf:flip", "tap:vin", "xupg", "xuph:flip", "tap:vin"],
+         below=["vo2", "vin"],
+         above=["ref_err"]),
+    dict(name="stage2_chains_a",
          elements=["tap:vin", "xm15g", "xm15f", "xm15e", "xm15d", "xm15c", "xm15b", "xm15a", "tap:vin",
-                   "xm9o", "xm9n", "xm9m", "xm9l", "xm9k", "xm9j", "xm9i", "xm9h",
-                   "xm9g", "xm9f", "xm9e", "xm9d", "xm9c", "xm9b", "xm9a", "tap:vin"],
-         below=["vin", "down", "up"],
-         above=["vo1"]),
-    dict(name="stage2_p",
-         elements=["tap:vin", "xm11", "xm12", "xmra", "xmrb", "tap:vin", "xmbd", "xmbc", "xmbb", "xmba",
-                   "xmud", "xmuc", "xmub", "xmua", "xmrd", "xmpu", "tap:vin"],
-         below=["vo1", "vin", "pbias", "up"],
-         above=["ref", "vo2", "detect", "rise"]),
+                   "xmuc", "xmub", "xmua", "xmrise:flip", "xkick", "tap:vin"],
+         below=["vin", "down", "rise", "kick"],
+         above=["vo1", "pbias"]),
+    dict(name="stage2_chains_b",
+         elements=["tap:vin", "xmmc", "xmmb", "xmma", "xmdet:flip", "xlimit", "xmbb", "xmba", "tap:vin",
+                   "xmgain:flip", "xmpu", "tap:vin"],
+         below=["vin", "det", "sense", "pull", "rise"],
+         above=["vo1", "vo2", "ref_err"]),
+    dict(name="stage2_tall",
+         elements=["tap:vin", "xmth", "tap:vin"],
+         below=["vin", "det"],
+         above=["ref_err"]),
+    dict(name="stage2_mirror",
+         elements=["tap:vss", "xm13a:flip", "xm13b", "xm14:flip", "xm13c", "tap:vss", "xmpull:flip", "xmp", "tap:vss"],
+         below=["vss", "down", "vo2", "pull"],
+         above=["down", "pull"]),
+    dict(name="stage2_n",
+         elements=["tap:vss", "xmd:flip", "xmusa", "xmusb:flip", "xkickoff", "tap:vss", "xsense", "tap:vss",
+                   "xerr:flip", "xstart", "xmsense:flip", "xmcopy", "tap:vss"],
+         below=["vss", "bref", "rise", "kick", "degen", "fold", "ref_err", "sense", "det"],
+         above=["bref", "gate", "nbias", "kick", "sense"]),
 ]
 
 # Rows of the first stage, with the input pair in common centroid
@@ -164,12 +195,13 @@ class Beside:
         self.parts = parts
 
 
-# Stage2 and the feedforward OTA on the left with the OTA's inputs beside the input pair,
-# the first stage on the right under Cc, and the sub pass and discharge over the OTA
+# Stage2 and the feedforward OTA on the left, with ref_err's cap over the reference units, and
+# the first stage on the right under Cc, over the reference resistors and the tall stage2 devices
 FLOORPLAN = Beside(
-    Stack("stage2_sense", "stage2_n", "stage2_chains", "stage2_p", "stage1_misc_p", "ffota_n", "ffota_p",
-          Beside("discharge_n", "discharge_p", "pass_sub"), align="right"),
-    Stack("stage1_loads", "stage1_misc_n", "stage1_sinks_a", "stage1_sinks_b",
+    Stack("stage2_n", "stage2_units_a", "stage2_units_b", "stage2_up_a", "stage2_up_b",
+          "stage2_mirror", Beside(Stack("stage2_chains_a", "stage2_chains_b", "stage1_misc_p", align="right"), "stage2_cap"),
+          "ffota_n", "ffota_p", Beside("discharge_n", "discharge_p", "pass_sub"), align="right"),
+    Stack(Beside("stage2_tall", "stage2_res"), "stage1_loads", "stage1_misc_n", "stage1_sinks_a", "stage1_sinks_b",
           Beside(Stack("stage1_pair_a", "stage1_pair_b"), "stage1_detect"), Beside("caps_cc", "caps_cm")),
 )
 
@@ -191,6 +223,7 @@ L = {
 GAP = 0.5            # between devices of one well
 TAP_GAP = 1.0        # round a tap, for nBuLay and pSD spacing
 WELL_GAP = 3.1       # NWell of another net, 1.8 um of PWell between
+TAP_REACH = 16.0     # taps span rows of taller devices, for LU.a
 CAP_GAP = 2.0
 LANE = 0.3
 LANE_SPACE = 0.3
@@ -205,6 +238,9 @@ STUB = 0.16
 CUT = 0.19
 POLY_PITCH = 0.38    # added to l for each finger
 STRIP = 0.15         # strip centre from the finger's diffusion edge
+RES_SEGMENT = 40.0   # longest straight rhigh segment
+RES_PITCH = 0.8      # between segments, so that their implant heads overlap
+RES_HEAD = 0.61      # implant past each end of the body
 
 GRID = 0.005
 
@@ -343,17 +379,18 @@ class Tap(Element):
         self.net = net
         self.set_kind(kind)
 
-    def set_kind(self, kind):
+    def set_kind(self, kind, height=0.78):
         self.kind = kind
         self.well = self.net if kind == "ntap" else None
-        self.width, self.height = (1.0, 0.78) if kind == "ntap" else (0.78, 0.78)
+        self.width, self.height = (1.0 if kind == "ntap" else 0.78), height
 
     def pins(self):
         return [Pin(self.width / 2, 0.09, 0.69, self.net)]
 
     def draw(self, kit, cell, x, y):
         # An ntap1 1 um wide keeps its nBuLay at the rule's width.
-        pcell = kit.cell("ntap1", w="1u", l="0.78u") if self.kind == "ntap" else kit.cell("ptap1", w="0.78u", l="0.78u")
+        length = f"{self.height:g}u"
+        pcell = kit.cell("ntap1", w="1u", l=length) if self.kind == "ntap" else kit.cell("ptap1", w="0.78u", l=length)
         cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(db.Point(nm(x), nm(y)))))
 
 
@@ -392,6 +429,51 @@ class Cap(Element):
         box(cell, "TopMetal1", x + self.PLUS_X - 0.82, y + self.STACK, x + self.PLUS_X + 0.82, y + self.PLATE + 1.65)
 
 
+class Res(Element):
+    """An rhigh drawn as straight PCell segments joined end to end in Metal1, both ends brought out as pins."""
+    kind = "res"
+    WIDTH = 0.5          # body of one segment, centred in its slot
+
+    def __init__(self, device, nets):
+        self.device = device
+        self.plus, self.minus, self.bulk = nets
+        self.w, self.l = value(device.params["w"]) * 1e6, value(device.params["l"]) * 1e6
+        if abs(self.w - self.WIDTH) > 1e-6:
+            raise SystemExit(f"{device.name}: only rhigh of w=0.5u is drawn")
+        # Take equal segments on the grid, so that every link between two heads is straight.
+        count = max(1, -int(-self.l // RES_SEGMENT))
+        while abs(self.l / count / GRID - round(self.l / count / GRID)) > 1e-6:
+            count += 1
+        self.count, self.segment = count, self.l / count
+        self.width = count * RES_PITCH
+        self.height = self.segment + 2 * RES_HEAD
+
+    def body_x(self, index):
+        return index * RES_PITCH + (RES_PITCH - self.WIDTH) / 2
+
+    def head_y(self, top):
+        """Centre of the Metal1 head of the lower or upper end."""
+        return RES_HEAD + self.segment + 0.28 if top else RES_HEAD - 0.28
+
+    def pins(self):
+        last_top = self.count % 2 == 1
+        return [Pin(self.body_x(0) + self.WIDTH / 2, self.head_y(False), self.head_y(False), self.plus, fixed="below"),
+                Pin(self.body_x(self.count - 1) + self.WIDTH / 2, self.head_y(last_top), self.head_y(last_top),
+                    self.minus, fixed="above" if last_top else "below")]
+
+    def draw(self, kit, cell, x, y):
+        segment = kit.cell("rhigh", w=f"{self.w:g}u", l=f"{self.segment:g}u", b="0")
+        for index in range(self.count):
+            at = db.Point(nm(x + self.body_x(index)), nm(y + RES_HEAD))
+            cell.insert(db.CellInstArray(segment.cell_index(), db.Trans(at)))
+
+        # join the segments in series, at the top and the bottom in turn
+        for index in range(self.count - 1):
+            centre = y + self.head_y(index % 2 == 0)
+            box(cell, "Metal1", x + self.body_x(index) + 0.02, centre - 0.13,
+                x + self.body_x(index + 1) + self.WIDTH - 0.02, centre + 0.13)
+
+
 def box(cell, layer, x0, y0, x1, y1):
     layout = cell.layout()
     cell.shapes(layout.layer(*L[layer])).insert(db.Box(nm(min(x0, x1)), nm(min(y0, y1)), nm(max(x0, x1)), nm(max(y0, y1))))
@@ -417,9 +499,9 @@ class Row:
         self.name, self.block, self.elements = name, block, elements
         self.below, self.above = below, above
         kinds = {e.kind for e in elements}
-        self.kind = "cap" if "cap" in kinds else "p" if kinds & {"pmos", "ntap"} else "n"
-        if self.kind == "p" and kinds & {"nmos", "ptap"} or self.kind == "cap" and kinds - {"cap"}:
-            raise SystemExit(f"{name}: a row holds PMOS with n-taps, NMOS with p-taps, or capacitors")
+        self.kind = "passive" if kinds & {"cap", "res"} else "p" if kinds & {"pmos", "ntap"} else "n"
+        if self.kind == "p" and kinds & {"nmos", "ptap"} or self.kind == "passive" and kinds - {"cap", "res"}:
+            raise SystemExit(f"{name}: a row holds PMOS with n-taps, NMOS with p-taps, or capacitors and resistors")
         self.height = max(e.height for e in elements)
         self.below_offsets, below_depth = lane_offsets(below)
         self.above_offsets, above_depth = lane_offsets(above)
@@ -477,7 +559,7 @@ def place(part, rows, x, y, region):
 
 
 def gap(left, right):
-    if left.kind == "cap" or right.kind == "cap":
+    if left.kind in ("cap", "res") or right.kind in ("cap", "res"):
         return CAP_GAP
     if left.well != right.well:
         return WELL_GAP
@@ -527,6 +609,8 @@ def element(block, entry, devices, mappings):
         return Mos(device, [device.nets[3]] * 4), None
     if device.model == "cap_cmim":
         return Cap(device, device.nets), key
+    if device.model == "rhigh":
+        return Res(device, device.nets), key
     mos = Mos(device, device.nets)
     mos.flip = option == "flip"
     return mos, key
@@ -545,9 +629,10 @@ def build_rows(devices, mappings):
                     placed.add(key)
                 elements.append(part)
             tap = "ptap" if any(part.kind == "nmos" for part in elements) else "ntap"
+            tallest = max(part.height for part in elements)
             for part in elements:
                 if isinstance(part, Tap):
-                    part.set_kind(tap)
+                    part.set_kind(tap, tallest if tallest > TAP_REACH else 0.78)
             below = [global_net(block, net, mappings) for net in spec["below"]]
             above = [global_net(block, net, mappings) for net in spec["above"]]
             if spec["name"] in rows:
@@ -556,6 +641,14 @@ def build_rows(devices, mappings):
     missing = sorted(f"{b or TOP}/{n}" for b, n in set(devices) - placed)
     if missing:
         raise SystemExit("not placed: " + " ".join(missing))
+
+    # Check that resistor bodies sit on the substrate net
+    substrate = {e.net for row in rows.values() for e in row.elements if e.kind == "ptap"}
+    for row in rows.values():
+        for part in row.elements:
+            if part.kind == "res" and part.bulk not in substrate:
+                raise SystemExit(f"{part.device.name}: body on {part.bulk}, but the substrate is tied to "
+                                 + " ".join(sorted(substrate)))
     return rows
 
 
