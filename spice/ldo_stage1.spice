@@ -70,7 +70,32 @@ xholdup hold pbias vin vin sg13_hv_pmos w=0.5u l=4u    $ 10 nA copy once the bia
 xholdleak hold vss vss vss sg13_hv_nmos w=0.3u l=0.45u    $ off, pA leak, keeps hold low while the bias is dead
 xholdcap hold vss cap_cmim w=5u l=5u    $ 37 fF against coupling from the VIN ramp
 xholdvo1 vo1 hold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coupling of Cc as VIN ramps
-xholdvo2 vo2 hold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coupling of Cm as VIN ramps
+
+* main pass hold
+* vo2 stays at vin until fb comes within about 45 mV of vref (near) or the
+* sub pass carries about 200 uA (sat), and then stays let go until the bias
+* dies, through the latch q and mainhold. Without it the feedforward OTA saw
+* fb far below vref as VIN ramped, pulled vo2 down, and vout followed VIN
+* through the main pass to 10 % of overshoot. sat lets a loaded start-up
+* through, where fb stays low until the main pass conducts.
+xneartail neartail pbias vin vin sg13_hv_pmos w=1u l=4u    $ 20 nA, half a unit
+xnearfb nearfb fb neartail neartail sg13_hv_pmos w=1u l=2u
+xnearref near vref neartail neartail sg13_hv_pmos w=4u l=2u    $ 4x the fb side, near rises about 45 mV below vref
+xneardiode nearfb nearfb vss vss sg13_hv_nmos w=1u l=4u
+xnearmirror near nearfb vss vss sg13_hv_nmos w=1u l=4u
+xsata sat vo1 sat1 vin sg13_hv_pmos w=0.3u l=0.4u    $ 4 in series, sub pass / 1200
+xsatb sat1 vo1 sat2 vin sg13_hv_pmos w=0.3u l=0.4u
+xsatc sat2 vo1 sat3 vin sg13_hv_pmos w=0.3u l=0.4u
+xsatd sat3 vo1 vin vin sg13_hv_pmos w=0.3u l=0.4u
+xsatsink sat nbias vss vss sg13_hv_nmos w=8u l=4u    $ 4 I_B, trips near 200 uA of sub pass current at tt
+xreset q hold vin vin sg13_hv_pmos w=1u l=0.4u    $ sets the hold while the bias is dead
+xsetnear q near vss vss sg13_hv_nmos w=1u l=0.45u
+xsetsat q sat vss vss sg13_hv_nmos w=1u l=0.45u
+xinvp mainhold q vin vin sg13_hv_pmos w=1u l=0.4u
+xinvn mainhold q vss vss sg13_hv_nmos w=1u l=0.45u
+xkeepp q mainhold vin vin sg13_hv_pmos w=0.3u l=4u    $ weak, so either set device wins
+xkeepn q mainhold vss vss sg13_hv_nmos w=0.3u l=4u    $ weak, so the reset wins
+xholdvo2 vo2 mainhold vin vin sg13_hv_pmos w=4u l=0.4u    $ strong, outruns the coupling of Cm and the feedforward pull-down
 
 * release slew boost
 * A 1:2 pair trips near 25 mV of error with fb above vref. The fb side is
