@@ -18,6 +18,7 @@ FIGURES = {
     "psr": ["psr_db"],
     "accuracy": ["error_pct"],
     "startup": ["settle_pct", "overshoot_pct"],
+    "ion": ["ion_ua"],
 }
 BENCHES = list(FIGURES)
 FIGURE = re.compile(r"^(\w+) *= *(\S+)$")
@@ -116,6 +117,13 @@ class KnownFigures(unittest.TestCase):
         self.assertAlmostEqual(bump["settle_pct"], share, delta=0.05)
         self.assertLess(dip["overshoot_pct"], 0.05)
         self.assertAlmostEqual(dip["settle_pct"], share, delta=0.05)
+
+    def test_threshold_split(self):
+        figures = simulate("split", ["ion"], accepted=True)["ion"]
+        # The main pass stand-in carries 1.5 mA of the 600 ohm load, so only the
+        # rest crosses the 2 ohm: vout = (1.21 + 2 * 1.5 mA) / (1 + 2 / 600)
+        vout = (1.21 + 2 * 1.5e-3) / (1 + 2 / 600)
+        self.assertAlmostEqual(figures["ion_ua"], vout / 600 * 1e6 - 1500, delta=1.0)
 
     def test_release_tail(self):
         figures = simulate("tail", ["loadstep"], accepted=True)["loadstep"]

@@ -41,3 +41,7 @@ deck = "benches/accuracy.sp"
 [[bench]]
 name = "startup"
 deck = "benches/startup.sp"
+
+[[bench]]
+name = "ion"
+deck = "benches/ion.sp"
