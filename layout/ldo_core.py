@@ -165,13 +165,17 @@ PASS = [
 DISCHARGE = [
     dict(name="discharge_n",
          elements=["tap:vss", "xsenseref", "xbleedoff", "xbleeddiode", "xbleedsink", "tap:vss",
-                   "xrelease1", "xstrongdiode", "xstrongsink", "tap:vss"],
-         below=["vss", "nbias", "release", "strong"],
-         above=["sense", "bleed", "vout", "fast"]),
+                   "xrelease1", "xstrongdiode", "xstrongsink", "tap:vss", "xkickdiode", "xclamp", "tap:vss"],
+         below=["vss", "nbias", "release", "strong", "kref"],
+         above=["sense", "bleed", "vout", "fast", "kick"]),
     dict(name="discharge_p",
-         elements=["tap:vin", "xsense", "xdeficit", "xgain", "xfastdiode", "xfastgain", "tap:vin"],
-         below=["vin", "vo1", "sense", "fast"],
-         above=["bleed", "strong"]),
+         elements=["tap:vin", "xsense", "xdeficit", "xgain", "xfastdiode", "xfastgain", "xkickref", "tap:vin"],
+         below=["vin", "vo1", "sense", "fast", "pbias"],
+         above=["bleed", "strong", "kref"]),
+    dict(name="discharge_clamp",
+         elements=["xkickcap", "xkickres"],
+         below=["kick", "vout", "kref", "vss"],
+         above=[]),
 ]
 
 # Capacitors, Cc with the hold capacitor of the first stage, and Cm
@@ -209,7 +213,7 @@ class Beside:
 FLOORPLAN = Beside(
     Stack("stage2_n", "stage2_units_a", "stage2_units_b", "stage2_up_a", "stage2_up_b",
           "stage2_mirror", Beside(Stack("stage2_chains_a", "stage2_chains_b", "stage1_misc_p", align="right"), "stage2_cap"),
-          "ffota_n", "ffota_p", Beside("discharge_n", "discharge_p", "pass_sub"), align="right"),
+          "ffota_n", "ffota_p", Beside("discharge_n", "discharge_p", "pass_sub"), "discharge_clamp", align="right"),
     Stack(Beside("stage2_tall", "stage2_res"), Beside("stage1_latch_n", "stage1_latch_p"), "stage1_loads",
           "stage1_misc_n", "stage1_sinks_a", "stage1_sinks_b",
           Beside(Stack("stage1_pair_a", "stage1_pair_b"), "stage1_detect"), Beside("caps_cc", "caps_cm")),

@@ -4,7 +4,7 @@ xstage1 vin vss vref fb vo1 cc ccp vo2 release nbias pbias ncascode pcascode ldo
 xstage2 vin vss vo1 vo2 nbias pbias ldo_stage2
 xffota vin vss vref fb vo1 vo2 nbias ldo_ffota
 xsub vin vo1 vout ldo_pass_sub
-xdischarge vin vss vo1 vout release nbias ldo_discharge
+xdischarge vin vss vo1 vout release nbias pbias ldo_discharge
 
 * cascode Miller capacitors, 0.75 pF each, bottom plates on the low-impedance vout
 * Cc is split between the two cascode sources of the output branch. A rising

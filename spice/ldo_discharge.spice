@@ -1,5 +1,5 @@
 * LDO release discharge
-.subckt ldo_discharge vin vss vo1 vout release nbias
+.subckt ldo_discharge vin vss vo1 vout release nbias pbias
 
 * sink driven by the release detector
 * Mirrors the detector's excess x4, x8 and x32, about 40 uA at tt once fb
@@ -24,4 +24,16 @@ xgain bleed sense vin vin sg13_hv_pmos w=2.5u l=0.4u    $ x20 of the deficit dio
 xbleeddiode bleed bleed vss vss sg13_hv_nmos w=1u l=0.45u
 xbleedoff bleed nbias vss vss sg13_hv_nmos w=0.5u l=4u    $ I_B/4 holds the bleed off, without a slow diode tail
 xbleedsink vout bleed vss vss sg13_hv_nmos w=8u l=0.45u    $ x8, about 1.5 uA with vo1 at vin at tt
+
+* clamp on a fast rise of vout
+* With no load capacitor, the last milliampere of a 1 us release rises vout
+* by hundreds of mV within 50 ns, before the loop can turn the main pass off.
+* Cs couples such a rise onto the gate of the clamp, which idles at about
+* 20 nA on a low-density diode and sinks milliamperes once kicked. A slow rise
+* (start-up, 100 pF) moves kick by only the current of Cs through 1.4 Mohm.
+xkickref kref pbias vin vin sg13_hv_pmos w=0.5u l=4u    $ I_B/4
+xkickdiode kref kref vss vss sg13_hv_nmos w=10u l=0.45u    $ low density, so the clamp idles near VT less 0.1 V
+xkickres kref kick vss rhigh w=0.5u l=400u    $ 1.4 Mohm, holds kick for about 0.8 us
+xkickcap kick vout cap_cmim w=20u l=20u    $ 0.6 pF
+xclamp vout kick vss vss sg13_hv_nmos w=20u l=0.45u ng=2    $ 2x the diode, about 20 nA idle at tt
 .ends
