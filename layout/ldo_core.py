@@ -164,10 +164,10 @@ PASS = [
 # Rows of the release discharge
 DISCHARGE = [
     dict(name="discharge_n",
-         elements=["tap:vss", "xsenseref", "xbleedoff", "xbleeddiode", "xbleedsink", "tap:vss",
+         elements=["tap:vss", "xsenseref", "xbleedoff", "xbleeddiode", "xbleedsink", "xvo1clamp", "tap:vss",
                    "xrelease1", "xstrongdiode", "xstrongsink", "tap:vss", "xkickdiode", "xclamp", "tap:vss"],
          below=["vss", "nbias", "release", "strong", "kref"],
-         above=["sense", "bleed", "vout", "fast", "kick"]),
+         above=["sense", "bleed", "vout", "vo1", "fast", "kick"]),
     dict(name="discharge_p",
          elements=["tap:vin", "xsense", "xdeficit", "xgain", "xfastdiode", "xfastgain", "xkickref", "tap:vin"],
          below=["vin", "vo1", "sense", "fast", "pbias"],

@@ -14,16 +14,20 @@ xstrongsink vout strong vss vss sg13_hv_nmos w=64u l=0.45u ng=8    $ x32
 * bleed driven by the loop
 * A replica of 1/10 of the sub pass is compared with I_B/4, so the bleed
 * conducts once the sub pass carries less than about 0.1 uA at tt, below
-* the divider current at every corner. It takes out the last 50 mV at vout that the
-* detector leaves, and is kept weak because the sense node needs about
-* 1 us to trip; a 12 uA sink here set off a relaxation oscillation at 1 uA.
+* the divider current at every corner. It takes out the last 50 mV at vout
+* that the detector leaves, and is kept weak because the sense node needs
+* about 1 us to trip; a 12 uA sink here set off a relaxation oscillation at
+* 1 uA. The same deficit holds vo1 down near the level where the sub pass
+* turns off. Left to rise to vin, vo1 took 3 us at slow_cold to come back at
+* the light-load slew rate, and vout fell 60 mV below 1.2 V meanwhile.
 xsense sense vo1 vin vin sg13_hv_pmos w=12u l=0.4u ng=2    $ 1/10 of the sub pass at its L
 xsenseref sense nbias vss vss sg13_hv_nmos w=0.5u l=4u    $ I_B/4, 10 nA at tt
 xdeficit sense sense vin vin sg13_hv_pmos w=0.5u l=2u    $ small, so sense falls quickly
-xgain bleed sense vin vin sg13_hv_pmos w=2.5u l=0.4u    $ x20 of the deficit diode
+xgain bleed sense vin vin sg13_hv_pmos w=2.5u l=0.4u    $ x25 of the deficit diode
 xbleeddiode bleed bleed vss vss sg13_hv_nmos w=1u l=0.45u
 xbleedoff bleed nbias vss vss sg13_hv_nmos w=0.5u l=4u    $ I_B/4 holds the bleed off, without a slow diode tail
-xbleedsink vout bleed vss vss sg13_hv_nmos w=8u l=0.45u    $ x8, about 1.5 uA with vo1 at vin at tt
+xbleedsink vout bleed vss vss sg13_hv_nmos w=8u l=0.45u    $ x8, about 2 uA with vo1 at vin at tt
+xvo1clamp vo1 bleed vss vss sg13_hv_nmos w=0.5u l=0.45u    $ x0.5, above the light-load pull-up of stage1
 
 * clamp on a fast rise of vout
 * With no load capacitor, the last milliampere of a 1 us release rises vout
