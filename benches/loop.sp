@@ -26,8 +26,10 @@ cload vout 0 {cload}
 save vout fbamp fbdiv vprobe#branch
 
 * take the operating point from a power-up: sources ramp over 10 us and the
-* circuit runs for 100 us, so the self-biased core starts as it does on silicon
-optran 0 0 0 50n 100u 10u
+* circuit runs for 60 us, so the self-biased core starts as it does on silicon;
+* the startup rows hold vout within 2 % by 50 us at every corner, and each
+* analysis below takes its operating point this way again
+optran 0 0 0 50n 60u 10u
 op
 let settled = v(vout)
 if abs(settled - 1.2) > 0.024

@@ -40,18 +40,39 @@ PROBED = ["vo1", "cc", "release"]
 
 # Rows of the feedforward OTA
 FFOTA = [
-    dict(name="ffota_n",
-         elements=["tap:vss", "xpb4", "xpb3", "xpb2", "xpb1", "xzf2", "xzf1", "xcgf", "tap:vss",
-                   "xdnf1", "xdnf2", "xmnf1", "xmnf2", "xmdn1", "xmdn2", "xdnr1", "xdnr2", "tap:vss",
-                   "xzr2", "xzr1", "xcgr", "tap:vss"],
-         below=["vss", "nbias", "nf", "nr"],
-         above=["pb", "zf", "yf", "pf", "vo2", "zr", "yr"]),
-    dict(name="ffota_p",
-         elements=["tap:vin", "xdpb", "xpyf", "xm2f", "xpyr", "xm2r", "xdpf", "xmup", "tap:vin",
-                   "tap:xf", "xm1fa", "xm1fb", "xm3f",
-                   "tap:xr", "xm1ra", "xm1rb", "xm3r"],
-         below=["vin", "pb", "yf", "yr", "pf", "fb", "vref"],
-         above=["xf", "xr", "vo2", "zf", "zr", "nf", "nr"]),
+    dict(name="ffota_n_ref",
+         elements=["tap:vss", "xlimitsink", "xcasclower", "xcascupper", "tap:vss",
+                   "xdownbias", "xcopyref", "xsinkref1", "xsinkref2", "xcascref", "tap:vss",
+                   "xupbias", "xcopyfb", "xsinkfb1", "xsinkfb2", "xcascfb", "tap:vss"],
+         below=["vss", "downbias", "foldref", "upbias", "foldfb"],
+         above=["plimit", "nbias", "cascmid", "cascbias", "download", "gateref", "upload", "gatefb"]),
+    dict(name="ffota_n_out",
+         elements=["tap:vss", "xdownsink", "xdowndiode", "xdownclose", "xdownout", "tap:vss",
+                   "xrisesink", "xrisediode", "xrisemirror", "tap:vss", "xupsense", "xupmirror", "tap:vss",
+                   "xupreturn", "xupsink", "tap:vss"],
+         below=["vss", "down", "rise", "upsense", "upreturn"],
+         above=["downbias", "upbias", "vo2", "lift", "up", "down", "rise"]),
+    dict(name="ffota_p_bias",
+         elements=["tap:vin", "xlimitdiode", "xcascsource", "xsublimit", "tap:vin", "xsubrep1", "xsubrep2", "tap:vin",
+                   "xdownidle", "tap:vin", "xmainlimit", "xmainrep1", "tap:vin", "xupidle", "tap:vin"],
+         below=["vin", "subtop", "maintop", "downbias", "upbias"],
+         above=["plimit", "cascbias", "vo1", "vo2"]),
+    dict(name="ffota_p_follow",
+         elements=["tap:vin", "xlimitref", "xshuntref", "tap:vin", "xdownload", "xloadref", "tap:vin",
+                   "xlimitfb", "tap:vin", "xshuntfb", "xupload", "xloadfb", "tap:vin",
+                   "tap:followref", "xfollowref", "xcrossdown",
+                   "tap:followfb", "xfollowfb", "xcrossup", "xcrossrise"],
+         below=["vin", "limitref", "limitfb", "followref", "followfb", "foldref", "foldfb"],
+         above=["gateref", "gatefb", "download", "upload", "vref", "fb", "down", "upsense", "rise"]),
+    dict(name="ffota_p_out",
+         elements=["tap:vin", "xupdiode", "tap:vin", "xupout", "tap:vin", "xuptwin", "tap:vin", "xliftdiode", "xliftout",
+                   "tap:vin"],
+         below=["vin", "up", "vo2", "upreturn", "lift"],
+         above=["upfilter"]),
+    dict(name="ffota_passive",
+         elements=["xupfilter", "xupcap", "xbypassref", "xboot"],
+         below=["vss", "up", "upfilter", "vin", "followref", "fb", "followfb"],
+         above=["upfilter"]),
 ]
 
 # Rows of the second stage, with the local reference and its resistors
@@ -109,9 +130,9 @@ STAGE2 = [
 STAGE1 = [
     dict(name="stage1_misc_n",
          elements=["tap:vss", "xrepd", "xrept", "xbsink", "xbdiode", "tap:vss", "xholdleak", "tap:vss",
-                   "xrfbdiode", "xrfbmirror", "xrdiode", "tap:vss"],
+                   "xrfbdiode", "xrfbmirror", "xrdiode", "xrpull", "tap:vss"],
          below=["vss", "repd", "nbias", "rfb"],
-         above=["reptail", "bsense", "hold", "release"]),
+         above=["reptail", "bsense", "hold", "release", "rpull"]),
     dict(name="stage1_sinks_a",
          elements=["tap:vss", "xboost", "xsinkf1", "xsinkr1", "xsinkf2", "xrboost", "tap:vss", "xcasnf", "tap:vss"],
          below=["vss", "nbias", "bsense", "release"],
@@ -148,9 +169,10 @@ STAGE1 = [
          below=["vin", "vo1", "hold", "sat"],
          above=["q", "mainhold"]),
     dict(name="stage1_misc_p",
-         elements=["tap:vin", "xholdvo1", "xholdvo2", "xholdup", "xtail", "xreptm", "xreptd", "xrep", "tap:vin"],
+         elements=["tap:vin", "xholdvo1", "xholdvo2", "xholdup", "xtail", "xreptm", "xreptd", "xrep", "tap:vin",
+                   "xrpulldiode", "xrpullup", "tap:vin"],
          below=["vin", "pbias", "reptail", "vo2", "hold"],
-         above=["tail", "repd", "vo1", "mainhold"]),
+         above=["tail", "repd", "vo1", "mainhold", "rpull"]),
 ]
 
 # Sub pass device
@@ -213,10 +235,12 @@ class Beside:
 FLOORPLAN = Beside(
     Stack("stage2_n", "stage2_units_a", "stage2_units_b", "stage2_up_a", "stage2_up_b",
           "stage2_mirror", Beside(Stack("stage2_chains_a", "stage2_chains_b", "stage1_misc_p", align="right"), "stage2_cap"),
-          "ffota_n", "ffota_p", Beside("discharge_n", "discharge_p", "pass_sub"), "discharge_clamp", align="right"),
+          "ffota_n_ref", "ffota_n_out", "ffota_p_bias", "ffota_p_follow", "ffota_p_out",
+          Beside("discharge_n", "discharge_p", "pass_sub"), "discharge_clamp", align="right"),
     Stack(Beside("stage2_tall", "stage2_res"), Beside("stage1_latch_n", "stage1_latch_p"), "stage1_loads",
           "stage1_misc_n", "stage1_sinks_a", "stage1_sinks_b",
-          Beside(Stack("stage1_pair_a", "stage1_pair_b"), "stage1_detect"), Beside("caps_cc", "caps_cm")),
+          Beside(Stack("stage1_pair_a", "stage1_pair_b"), "stage1_detect"), Beside("caps_cc", "caps_cm"),
+          "ffota_passive"),
 )
 
 # Lane and riser widths other than the default, for the supply and output currents

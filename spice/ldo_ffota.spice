@@ -1,49 +1,96 @@
 * LDO feedforward OTA
 .subckt ldo_ffota vin vss vref fb vo1 vo2 nbias
 
-* vo1 is left open on purpose. The bias stays fixed, so the pull-up on a load release never waits for vo1
-* to fall, and the idle current is already within budget without scaling.
+* limit reference, I_B/2
+xlimitsink plimit nbias vss vss sg13_hv_nmos w=1u l=4u        $ half a unit of nbias
+xlimitdiode plimit plimit vin vin sg13_hv_pmos w=2u l=4u      $ PMOS reference, 2 um wide so its copies scale by width
 
-* pbias reference
-xpb1 pb nbias pb1 vss sg13_hv_nmos w=2u l=4u        $ I_B/4 from four stacked unit sinks
-xpb2 pb1 nbias pb2 vss sg13_hv_nmos w=2u l=4u       $ stack member
-xpb3 pb2 nbias pb3 vss sg13_hv_nmos w=2u l=4u       $ stack member
-xpb4 pb3 nbias vss vss sg13_hv_nmos w=2u l=4u       $ stack member
-xdpb pb pb vin vin sg13_hv_pmos w=1u l=4u           $ I_B/4 diode, long for a quiet pbias
+* cascode reference, two diodes at I_B/2
+* nbias leaves the follower sinks in triode at slow_cold once the cascodes
+* carry more than about 20 nA, so the cascodes take their gate from here.
+xcascsource cascbias plimit vin vin sg13_hv_pmos w=2u l=4u
+xcascupper cascbias cascbias cascmid vss sg13_hv_nmos w=1u l=4u
+xcasclower cascmid cascmid vss vss sg13_hv_nmos w=1u l=4u
 
-* fb follower
-* The cascode xcgf folds the follower so that yf can sit near vin while xf stays near fb + VSG, which
-* keeps the loop alive from 1.5 V to 3.0 V. Its gate is nbias, not xf, to avoid a dead state at power-up.
-xm1fa zf fb xf xf sg13_hv_pmos w=12u l=0.5u         $ follower half, 2x xm3f sets I3 = I_M1/2 at balance
-xm1fb zf fb xf xf sg13_hv_pmos w=12u l=0.5u         $ follower half, separate for matching
-xcgf yf nbias zf vss sg13_hv_nmos w=8u l=0.5u       $ I_B/4 cascode, wide so zf sits about 0.1 V up
-xzf1 zf nbias zf1 vss sg13_hv_nmos w=2u l=4u        $ I_B/2 sink, two unit devices stacked
-xzf2 zf1 nbias vss vss sg13_hv_nmos w=2u l=4u       $ stack member
-xpyf yf pb vin vin sg13_hv_pmos w=1u l=4u           $ I_B/4 load of yf, copy of xdpb
-xm2f xf yf vin vin sg13_hv_pmos w=4u l=0.5u         $ feeds I_M1 + I3, 25 uA at +200 mV, small gate for speed
-xm3f nf vref xf xf sg13_hv_pmos w=12u l=0.5u        $ cross device, W/L 24 sets the pull-up at 1.5 V
-xdnf1 nf nf vss vss sg13_hv_nmos w=1.5u l=1.5u      $ diode for I3, 2.25 um2 units for matching
-xdnf2 nf nf vss vss sg13_hv_nmos w=1.5u l=1.5u      $ diode half
+* sub pass replica, pull-down bias
+xsublimit subtop plimit vin vin sg13_hv_pmos w=16u l=4u ng=4  $ 8 x I_B/2, twice the replica at I_ON
+xsubrep1 sub1 vo1 subtop vin sg13_hv_pmos w=0.3u l=2u         $ 2 in series, sub pass / 4000, 80 nA at I_ON
+xsubrep2 downbias vo1 sub1 vin sg13_hv_pmos w=0.3u l=2u
+xdownidle downbias plimit vin vin sg13_hv_pmos w=2u l=16u     $ I_B/8 keeps the pull-down half awake at light load
+xdownbias downbias downbias vss vss sg13_hv_nmos w=2u l=1u    $ unit, short so the bias follows vo1 within tens of ns
 
-* vref follower
-xm1ra zr vref xr xr sg13_hv_pmos w=12u l=0.5u       $ as xm1fa
-xm1rb zr vref xr xr sg13_hv_pmos w=12u l=0.5u       $ as xm1fb
-xcgr yr nbias zr vss sg13_hv_nmos w=8u l=0.5u       $ as xcgf
-xzr1 zr nbias zr1 vss sg13_hv_nmos w=2u l=4u        $ as xzf1
-xzr2 zr1 nbias vss vss sg13_hv_nmos w=2u l=4u       $ stack member
-xpyr yr pb vin vin sg13_hv_pmos w=1u l=4u           $ as xpyf
-xm2r xr yr vin vin sg13_hv_pmos w=4u l=0.5u         $ as xm2f
-xm3r nr fb xr xr sg13_hv_pmos w=12u l=0.5u          $ as xm3f
-xdnr1 nr nr vss vss sg13_hv_nmos w=1.5u l=1.5u      $ as xdnf1
-xdnr2 nr nr vss vss sg13_hv_nmos w=1.5u l=1.5u      $ diode half
+* main pass replica, pull-up bias
+* The replica would carry about three times the limit at 10 mA, so the
+* pull-up keeps its full bias at the start of a release until the main pass
+* is down to about 3 mA.
+xmainlimit maintop plimit vin vin sg13_hv_pmos w=10u l=4u ng=2 $ 5 x I_B/2, 0.1 uA at tt
+xmainrep1 upbias vo2 maintop vin sg13_hv_pmos w=0.3u l=1u     $ main pass / 5800, held at the limit from about 3 mA
+xupidle upbias plimit vin vin sg13_hv_pmos w=2u l=16u        $ I_B/8 keeps the fb follower awake at light load
+xupbias upbias upbias vss vss sg13_hv_nmos w=2u l=1u          $ unit, short so the bias follows vo2 within tens of ns
 
-* pull-up into vo2
-xmnf1 pf nf vss vss sg13_hv_nmos w=1.5u l=1.5u      $ 1:1 copy of I3 from the fb side
-xmnf2 pf nf vss vss sg13_hv_nmos w=1.5u l=1.5u      $ copy half
-xdpf pf pf vin vin sg13_hv_pmos w=3u l=1.5u         $ diode, W/L 2 carries 20 uA at 1.5 V
-xmup vo2 pf vin vin sg13_hv_pmos w=3u l=1.5u        $ 1:1, small drain on vo2
+* vref follower, flipped, pull-down half
+xfollowref followref vref foldref followref sg13_hv_pmos w=2.5u l=0.5u   $ W/L 5, half the cross device
+xshuntref followref gateref limitref vin sg13_hv_pmos w=4u l=0.4u        $ feeds the follower and the cross device
+xlimitref limitref download vin vin sg13_hv_pmos w=32u l=1u ng=8        $ caps the follower and the cross device at 16 x bias
+xcascref gateref cascbias foldref vss sg13_hv_nmos w=4u l=0.5u
+xsinkref1 foldref downbias vss vss sg13_hv_nmos w=2u l=1u                $ two units, 2 x bias
+xsinkref2 foldref downbias vss vss sg13_hv_nmos w=2u l=1u
+xcopyref download downbias vss vss sg13_hv_nmos w=2u l=1u
+xdownload download download vin vin sg13_hv_pmos w=2u l=1u
+xloadref gateref download vin vin sg13_hv_pmos w=2u l=1u                 $ 1 x bias, so the follower carries 1 x
+xbypassref followref vss cap_cmim w=14u l=14u                            $ 0.3 pF holds followref while fb jumps
 
-* pull-down from vo2
-xmdn1 vo2 nr vss vss sg13_hv_nmos w=1.5u l=1.5u     $ 1:1 copy of I3 from the vref side
-xmdn2 vo2 nr vss vss sg13_hv_nmos w=1.5u l=1.5u     $ copy half
+* fb follower, flipped, pull-up half
+* xboot carries a fast fall of fb straight to followfb, so the cross device
+* turns off without waiting for gatefb to slew up on a few tens of nA.
+xfollowfb followfb fb foldfb followfb sg13_hv_pmos w=2u l=0.4u           $ W/L 5, an eighth of the cross device
+xboot fb followfb cap_cmim w=6u l=6u                                      $ 54 fF, bootstrapped, so fb sees almost none of it
+xshuntfb followfb gatefb limitfb vin sg13_hv_pmos w=4u l=0.4u
+xlimitfb limitfb upload vin vin sg13_hv_pmos w=50u l=1u ng=10            $ caps the follower and both cross devices at 25 x bias
+xcascfb gatefb cascbias foldfb vss sg13_hv_nmos w=4u l=0.5u
+xsinkfb1 foldfb upbias vss vss sg13_hv_nmos w=2u l=1u                    $ two units, 2 x bias
+xsinkfb2 foldfb upbias vss vss sg13_hv_nmos w=2u l=1u
+xcopyfb upload upbias vss vss sg13_hv_nmos w=2u l=1u
+xupload upload upload vin vin sg13_hv_pmos w=2u l=1u
+xloadfb gatefb upload vin vin sg13_hv_pmos w=2u l=1u                     $ 1 x bias, so the follower carries 1 x
+
+* pull-down boost
+* The cross device idles against a sink of 2.5 times its current, so the
+* diode carries nothing until fb is some 40 mV below vref. A second sink
+* follows the main pass replica and closes the boost while the main pass
+* carries load, because at heavy load the boost's gain and delay would set
+* the feedforward path oscillating near 4 MHz.
+xcrossdown down fb followref followref sg13_hv_pmos w=5u l=0.5u         $ W/L 10, twice the follower, 2.5 um2 on fb
+xdownsink down downbias vss vss sg13_hv_nmos w=10u l=1u ng=2             $ 5 x bias, 2.5 times the cross device
+xdownclose down upbias vss vss sg13_hv_nmos w=5u l=0.5u                  $ narrow, so the step on down barely kicks upbias
+xdowndiode down down vss vss sg13_hv_nmos w=1u l=0.5u
+xdownout vo2 down vss vss sg13_hv_nmos w=20u l=0.5u ng=4                 $ 20 x the excess
+
+* pull-up transconductor
+xcrossup upsense vref followfb followfb sg13_hv_pmos w=4u l=0.4u        $ W/L 10, 1.6 x the follower
+xupsense upsense upsense vss vss sg13_hv_nmos w=2u l=1u                  $ small and fast, its mismatch is common to the twin
+xupmirror up upsense vss vss sg13_hv_nmos w=10u l=1u ng=2                $ x5
+xupdiode up up vin vin sg13_hv_pmos w=10u l=4u ng=2
+xupout vo2 up vin vin sg13_hv_pmos w=10u l=4u ng=2                       $ 1:1, 40 um2 against its twin
+
+* DC twin of the pull-up
+* The twin sees the gate of xupout through a 4 Mohm, 1 pF low-pass and
+* returns the same current into vss, so the net current into vo2 has no DC
+* part and the offsets of stage1 and of this OTA cost nothing.
+xupfilter up upfilter vss rhigh w=0.5u l=1500u                           $ 4 Mohm, corner near 40 kHz
+xupcap upfilter vin cap_cmim w=26u l=26u                                 $ 1 pF to vin, as the twin's source
+xuptwin upreturn upfilter vin vin sg13_hv_pmos w=10u l=4u ng=2           $ matched to xupout
+xupreturn upreturn upreturn vss vss sg13_hv_nmos w=10u l=8u ng=2         $ DC only, 80 um2 for matching
+xupsink vo2 upreturn vss vss sg13_hv_nmos w=10u l=8u ng=2
+
+* pull-up boost
+* A second cross device idles against a sink of 2.5 times its current, so
+* the diode carries nothing until fb is some 40 mV above vref.
+xcrossrise rise vref followfb followfb sg13_hv_pmos w=4u l=0.4u         $ W/L 10, 1.6 x the follower
+xrisesink rise upbias vss vss sg13_hv_nmos w=8u l=1u ng=2                $ 4 x bias, 2.5 times the cross device
+xrisediode rise rise vss vss sg13_hv_nmos w=1u l=1u
+xrisemirror lift rise vss vss sg13_hv_nmos w=2u l=1u                     $ x2
+xliftdiode lift lift vin vin sg13_hv_pmos w=2u l=0.5u
+xliftout vo2 lift vin vin sg13_hv_pmos w=36u l=0.5u ng=8                 $ x18, 36 times the excess in all
+
 .ends

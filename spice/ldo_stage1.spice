@@ -98,19 +98,26 @@ xkeepn q mainhold vss vss sg13_hv_nmos w=0.3u l=4u    $ weak, so the reset wins
 xholdvo2 vo2 mainhold vin vin sg13_hv_pmos w=4u l=0.4u    $ strong, outruns the coupling of Cm and the feedforward pull-down
 
 * release slew boost
-* A 1:2 pair trips near 25 mV of error with fb above vref. The fb side is
+* A 1:2 pair trips near 25 mV of error with fb above vref, at a low density
+* so that the threshold stays near n UT ln 2 where the bias runs high. The fb side is
 * mirrored back onto release, so release is pulled down hard below the trip
 * point and only the excess reaches the diode above it. ldo_discharge mirrors
-* that excess into its sink on vout, and it is mirrored x8 into the fold here,
+* that excess into its sink on vout, and it is mirrored x32 into the fold here,
 * so the mirror lifts vo1 harder and vout can fall at (I_tail + I_boost)/Cc.
 * A plain I_B sink in place of the mirror held the sink on for about 2 us
 * after fb came back, because near the trip point only a few nA discharged
 * release.
 xrtail rtail pbias vin vin sg13_hv_pmos w=4u l=4u    $ 2 I_B
-xrref release vref rtail rtail sg13_hv_pmos w=1u l=2u
-xrfb rfb fb rtail rtail sg13_hv_pmos w=2u l=2u    $ 2x the vref side sets the 25 mV threshold
+xrref release vref rtail rtail sg13_hv_pmos w=2u l=1u
+xrfb rfb fb rtail rtail sg13_hv_pmos w=4u l=1u    $ 2x the vref side sets the 25 mV threshold
 xrfbdiode rfb rfb vss vss sg13_hv_nmos w=2u l=4u    $ 8 um2 for a threshold spread of a few mV
 xrfbmirror release rfb vss vss sg13_hv_nmos w=2u l=4u
 xrdiode release release vss vss sg13_hv_nmos w=1u l=0.45u
-xrboost foldf release vss vss sg13_hv_nmos w=8u l=0.45u    $ x8 of the diode
+xrboost foldf release vss vss sg13_hv_nmos w=32u l=0.45u ng=4    $ x32 of the diode
+* The cascode output cannot lift vo1 past about VIN - 0.3 V, where the sub
+* pass still passes about a microampere at fast_hot (vo1 rests at VIN - 0.33 V
+* there at no load), so while release is up a direct pull-up takes vo1 past it.
+xrpull rpull release vss vss sg13_hv_nmos w=4u l=0.45u    $ x4 of the diode
+xrpulldiode rpull rpull vin vin sg13_hv_pmos w=1.25u l=0.5u    $ L 0.5 um keeps its gate and strip vias apart
+xrpullup vo1 rpull vin vin sg13_hv_pmos w=10u l=0.5u ng=2    $ x8, 32 times the excess in all
 .ends
