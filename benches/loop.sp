@@ -1,5 +1,8 @@
 LDO loop gain by Tian's method at fb
 .param iload=1u cload=0
+* divider=1 adds a third analysis, the divider's transfer with its real load
+.param divider=0
+.csparam divider={divider}
 
 * supply and reference through their source impedances
 vsupply supply 0 {vdd}
@@ -27,19 +30,19 @@ save vout fbamp fbdiv vprobe#branch
 
 * take the operating point from a power-up: sources ramp over 10 us and the
 * circuit runs for 60 us, so the self-biased core starts as it does on silicon;
-* the startup rows hold vout within 2 % by 50 us at every corner, and each
-* analysis below takes its operating point this way again
+* the startup rows hold vout within 2 % by 50 us at every corner. Each
+* analysis below takes its operating point this way again, which is most of
+* the bench's time, so the check of the operating point rides on the run on.
 optran 0 0 0 50n 60u 10u
-op
-let settled = v(vout)
+
+* run on from the operating point, to refuse one that is off or rings
+tran 20n 20u
+meas tran settled avg v(vout) from=5u to=20u
+meas tran ripple pp v(vout) from=5u to=20u
 if abs(settled - 1.2) > 0.024
   echo "loop: vout $&settled V is not in regulation, no figure"
   quit 1
 end
-
-* run on from the operating point, to refuse one that rings
-tran 20n 20u
-meas tran ripple pp v(vout) from=5u to=20u
 if ripple > 5m
   echo "loop: vout rings by $&ripple V at the operating point, no figure"
   quit 1
@@ -57,10 +60,16 @@ let iamp = -i(vprobe)
 let idiv = 1 + i(vprobe)
 
 * drive vout alone
-alter @iprobe[acmag] = 0
-alter @iout[acmag] = 1
-ac dec 40 10 100meg
-let divider = v(fbdiv) / v(vout)
+if divider > 0
+  alter @iprobe[acmag] = 0
+  alter @iout[acmag] = 1
+  ac dec 40 10 100meg
+  let transfer = v(fbdiv) / v(vout)
+  let ratio = mag(transfer)
+  let ratiophase = 180 / pi * cph(transfer)
+  meas ac divratio find ratio at=1meg
+  meas ac divphase find ratiophase at=1meg
+end
 
 * combine the two injections
 let tv = -ac1.vdiv / ac1.vamp
@@ -68,19 +77,17 @@ let ti = ac2.idiv / ac2.iamp
 let loopgain = (tv * ti - 1) / (tv + ti + 2)
 let gain = db(loopgain)
 let phase = 180 / pi * cph(loopgain)
-let ratio = mag(divider)
-let ratiophase = 180 / pi * cph(divider)
 meas ac crossover when gain=0 cross=last
 meas ac phasecross find phase at=crossover
 meas ac dcgain find gain at=10
-meas ac divratio find ratio at=1meg
-meas ac divphase find ratiophase at=1meg
 let pm = 180 + phasecross
 let fc = crossover / 1000
 echo "pm_deg = $&pm"
 echo "crossover_khz = $&fc"
 echo "dc_gain_db = $&dcgain"
-echo "divider_ratio_1mhz = $&divratio"
-echo "divider_phase_1mhz_deg = $&divphase"
+if divider > 0
+  echo "divider_ratio_1mhz = $&divratio"
+  echo "divider_phase_1mhz_deg = $&divphase"
+end
 .endc
 .end

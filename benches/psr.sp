@@ -18,23 +18,24 @@ cload vout 0 {cload}
 save vin vout
 * take the operating point from a power-up: sources ramp over 10 us and the
 * circuit runs for 60 us, so the self-biased core starts as it does on silicon;
-* the startup rows hold vout within 2 % by 50 us at every corner, and each
-* analysis below takes its operating point this way again
+* the startup rows hold vout within 2 % by 50 us at every corner. The AC
+* analysis takes its operating point this way again, which is most of the
+* bench's time, so the check of the operating point rides on the run on.
 optran 0 0 0 50n 60u 10u
-op
-let settled = v(vout)
+
+* run on from the operating point, to refuse one that is off or rings
+tran 20n 20u
+meas tran settled avg v(vout) from=5u to=20u
+meas tran ripple pp v(vout) from=5u to=20u
 if abs(settled - 1.2) > 0.024
   echo "psr: vout $&settled V is not in regulation, no figure"
   quit 1
 end
-
-* run on from the operating point, to refuse one that rings
-tran 20n 20u
-meas tran ripple pp v(vout) from=5u to=20u
 if ripple > 5m
   echo "psr: vout rings by $&ripple V at the operating point, no figure"
   quit 1
 end
+
 ac dec 20 100 1meg
 let rejection = db(v(vin) / v(vout))
 meas ac psr find rejection at=10k

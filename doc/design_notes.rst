@@ -128,3 +128,145 @@ With 150 fF on the top half and 90 fF on the bottom half, the divider's
 transfer at 1 MHz had 30 degrees of lead, because the amplifier inputs
 load fb with only about 40 fF. The bottom capacitor is now 56 fF, and the
 transfer is flat to within about 1 degree at 1 MHz with 40 fF on fb.
+
+Closing the design over corners and crossings
+---------------------------------------------
+
+The notes below come from the work that made the feedforward path act, added
+the release sink and drew the control core. Figures are from ``signoff sim``
+runs on the schematic, or on a copy of the netlists with the one change
+named, at the corner named.
+
+**Relaxation oscillation of a loop-driven sink.** The first sink on vout was
+driven from vo1 at 12 to 30 uA. Its sense node needs about 1 us to trip and
+vo1 must swing about 0.4 V to reach the threshold, so at 1 uA (tt) the sink
+and the loop took turns and vout oscillated. The sink is now two parts in
+ldo_discharge: a strong sink driven by the release detector of stage1
+(fb above vref by about 25 mV, mirrored x4, x8 and x32), and a weak bleed
+from a 1/10 replica of the sub pass against I_B/4, which takes out the last
+tens of mV.
+
+**Limit cycle at -40 C and 3.0 V.** With Cc on cc alone, vo1 rose only at the
+mirror current when vout rose, and after the 0 to 10 mA step at ss and ff,
+-40 C, 3.0 V vout oscillated between about 0.95 and 1.4 V near 0.5 to 0.9 MHz
+for the whole plateau; the step overshoot at tt was 387 mV. Cc was split
+between the NMOS cascode's source (cc) and the PMOS cascode's source (ccp),
+0.75 pF each at first: tt step overshoot 123 mV, release 227 mV, and 0.03 mV
+of ripple at ss, -40 C, 3.0 V. With the feedforward OTA of this issue the
+split is no longer what prevents the limit cycle (next note but one).
+
+**Start-up overshoot of 12 % at fast_hot.** With Cc at 1 pF on cc and 1 pF on
+ccp, the 10 us ramp to 3.0 V with 1.2 Mohm gave 11.7 % (0 pF) and 12.1 %
+(100 pF). ccp sits one VSD below VIN, so its capacitor had to follow the
+0.3 V/us ramp, about 0.3 uA, more than stage1 gives at light load; vo1
+lagged VIN by 0.45 to 0.6 V and the sub pass kept charging vout past 1.2 V.
+Tried in turn: a direct pull-up of vo1 from the release detector, x32
+(11.6 %) and x256 (11.5 %); a release pair at lower density with a x32 fold
+boost (10.6 %); ccp at 0.5 pF (8.0 %, 7.1 % with the release change), at
+0.25 pF (4.0 %), and no ccp with 2 pF on cc (0.26 %). Without ccp, the 100 pF
+load step at fast_hot rang near 10 MHz for about 1 us (585 mV above the
+settled level, 595 mV of undershoot), so ccp stays at 0.25 pF and cc at
+1.75 pF: fast_hot load step 357 mV of undershoot and 84 mV of overshoot, and
+the quiescent bench at ss and ff, -40 C, 3.0 V showed 0.025 and 0.014 mV of
+ripple with no limit cycle.
+
+**Release detector threshold.** At fast_hot during the start-up ramp the
+detector balanced at fb = vref + 55 mV, not 25 mV: its 1 um/2 um and
+2 um/2 um pair ran in moderate inversion on a tail near 220 nA. The pair is
+now 2 um/1 um and 4 um/1 um, and its excess goes x32 into the fold.
+
+**Release detector too slow.** With an I_B/2 sink and an I_B tail, the
+release node (about 70 fF) moved on a few nA near the threshold, so the
+strong sink stayed on about 2 us after fb came back and the release settled
+to 1.85 % at slow_cold. The detector's fb side is now mirrored onto release,
+so release is pulled down hard below the threshold; the tail is 2 I_B. The
+slow_cold release then settled to 0.22 % at 100 pF.
+
+**Release with no load capacitor.** The last milliampere of the 1 us release
+ramp lifted vout by 300 to 500 mV within about 50 ns, before the loop could
+turn the main pass off (the local loop of Cm attenuates by about 0.4, so vout
+must move 2.5 times as far as vo2). A 2 pF Cm gave 423 mV at fast_hot but
+worsened the slow_cold undershoot from 406 to 470 mV and the tt release from
+167 to 329 mV, and was not kept. A clamp kicked through 0.6 pF from vout
+(ldo_discharge) idles near 20 nA and sinks milliamperes on a fast rise:
+fast_hot 505 to 352 mV, tt 502 to 342 mV.
+
+**vo1 left at VIN after a release.** After a release vo1 sat at VIN, and at
+slow_cold came back at the light-load slew of about 0.1 V/us only after fb
+went below vref; the bleed and the divider took vout 60 to 70 mV under
+1.2 V and the release settled to 1.5 to 2.1 % at 130 us. A weaker bleed only
+delayed the dip. The bleed's deficit now also pulls vo1 down (xvo1clamp), so
+vo1 rests near the level where the sub pass turns off: 0.29 % at slow_cold,
+0.09 % at tt, 0.14 % at fast_hot.
+
+**First dip of the load step.** The undershoot was 402 to 413 mV at all three
+corners, set by the swing of vout that pulls vo1 down through C1/Cc before
+the sub pass delivers. Cc at 2 pF gave 379 to 388 mV, with 84 to 87 deg of
+phase margin at light load (60.5 deg at fast_hot, 1 uA) and 55 deg at
+slow_cold, 10 mA. A smaller sub pass (80 um of 120 um) to cut C1 helped at
+tt and fast_hot but worsened slow_cold (417 and 485 mV), and was not kept.
+
+**Main pass hold as a timer.** Taking out the 15 us timer of mainhold with the
+first feedforward OTA let the OTA pull vo2 down while VIN was near 1 V, and
+the start-up overshoot came back at 8 to 10.5 % at the crossings
+ff_cold_high, ff_hot_low, sf, fs and both passive crossings (8.9 % and
+12.9 % at tt, 100 pF). The hold is now a latch: reset while the bias is dead,
+set when fb comes within about 45 mV of vref (near) or when a 1/1200 replica
+of the sub pass carries more than 4 I_B (sat, near 200 uA at tt), so a
+loaded start-up, where fb stays low until the main pass conducts, lets it go
+as well. sf at 100 pF then gave 1.57 %.
+
+**Near detector loading the start-up boost.** The first near detector shared
+the start-up boost's pair and loaded its vref side with a 12 nA sink, which
+left the fb side at 8 nA against the boost's 10 nA sink at balance. At sf the
+start-up boost then ran in regulation and vout settled at 1.248 V. The near
+detector now has its own pair and a mirrored comparison.
+
+**Feedforward OTA biased from the pass replicas.** The first OTA had a fixed
+bias near I_B/4 (gmf 0.24 uS at tt, zero near 60 MHz). Its pull-down half now
+takes its bias from a 1/4000 replica of the sub pass and its pull-up half from
+a 1/5800 replica of the main pass, each clamped by a limit from I_B. At heavy
+load the pull-down boost's gain and delay set the feedforward path
+oscillating near 4 MHz; a second sink that follows the main pass replica now
+closes the boost while the main pass carries load. The follower sinks ran in
+triode at slow_cold once their cascodes carried more than about 20 nA from
+nbias, so the cascodes take their gate from a two-diode reference. A DC twin
+of the pull-up, behind a 4 Mohm and 1 pF low-pass, returns the pull-up's DC
+current to vss, so the OTA puts no DC current into vo2 and its offset does
+not move I_ON.
+
+**I_ON from the bias current.** The first stage2 took its threshold from
+I_B, which spreads 0.53 to 1.8 times over the corners and about 10 % over
+mismatch. It now takes I_ON from a local VGS/R reference. That reference's
+loop rang at fast_hot, where nbias and its gain are highest, until its
+dominant pole got 1.9 pF and 2 Mohm of degeneration. Its start took about
+70 us at slow_cold, because one nbias unit had to pull the capacitor down
+from VIN, so a kick pulls ref_err down until the units conduct. The kick
+first misfired near the operating point at slow_cold under mismatch, and is
+now released by a current ratio rather than a VT.
+
+**Second-stage boosts.** The threshold source of the pull-down boost first
+hung on a node that the swing of its detector moved, which coupled the
+detector into its own threshold; it now hangs on ref_err. Without a cap, the
+boost overshot vo2, and at heavy load it fired on ripple and oscillated; a
+main pass replica now ends it once the main pass carries a few mA, and a
+replica limit caps it. Longer replica stacks added capacitance on vo1 and
+slowed it. The block bench's slew figure was capped by its own drive at
+first, and now steps vo1 with vo2 resting at VIN and reads the steepest
+slope of vo2.
+
+**NMOS gate length.** The kit's DRC (Gat.a3) sets 0.45 um as the least gate
+length of sg13_hv_nmos (0.4 um for the PMOS). Every NMOS drawn at 0.4 um was
+moved to 0.45 um.
+
+**Feedback node loaded by its wiring.** The first extracted core put 52 fF of
+wiring on fb; against the divider's capacitors the divider's phase at 1 MHz
+went to -8.5 deg (1 uA) and -13 deg (10 mA) from -1.4 deg, and the 10 mA
+phase margin at tt fell from 53 to 41 deg. The floorplan now keeps fb short
+and spaced (QUIET in layout/ldo_core.py): -1.4 to -2.1 deg.
+
+**Drawing rules met in the layout.** A diode-connected PMOS at L 0.4 um puts
+its gate contact's Via1 and its strip's Via1 0.20 um apart on one lane, under
+the 0.22 um of V1.b; such diodes are drawn at L 0.5 um. Runs of PMOS more
+than 20 um from an n-tap failed LU.a in the new feedforward rows; taps now
+stand between the groups.
