@@ -18,13 +18,15 @@ review:
 	signoff sim signoff/ldo.toml $(BLOCKS) --corner tt,slow_cold,fast_hot --schematic
 	signoff sim signoff/ldo.toml loop --corner tt,slow_cold,fast_hot --at iload=1e-2 --at cload=0,1e-10 --at divider=1
 
-# Run every bench once at each crossing of the ranges and record the figures
+# Run every bench once at each crossing of the ranges, with the extracted core,
+# and record the figures
 crossings:
 	mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	  echo "crossing $$corner"; \
-	  signoff sim benches/crossings.toml $(BENCHES) --corner $$corner --samples 0 --schematic \
-	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  signoff sim benches/crossings.toml $(BENCHES) --corner $$corner --samples 0 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 \
+	    || echo "crossing $$corner: a row missed or a run gave no figure (see the record)"; \
 	done
 	python3 benches/crossings_record.py build/crossings doc/crossings.md
 

@@ -21,6 +21,31 @@ def describe(corner):
     return f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C, {passives}"
 
 
+def moved_rows():
+    """Return the about texts of the rows whose own conditions set the temperature.
+
+    Those rows (kept from earlier crossings) run at another crossing than the
+    one named, so they are left out of that crossing's table.
+    """
+    with open(ROOT / "signoff" / "ldo.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    return {row["about"] for row in config.get("spec", []) if "temp" in row.get("at", {})}
+
+
+def moved_names():
+    """Return the names of the rows of moved_rows."""
+    with open(ROOT / "signoff" / "ldo.toml", "rb") as handle:
+        config = tomllib.load(handle)
+    return {row["name"] for row in config.get("spec", []) if "temp" in row.get("at", {})}
+
+
+def keep(line, moved):
+    """Return whether a line of signoff's table belongs to the crossing."""
+    if not line.startswith("| ") or line.startswith("| Row |"):
+        return True
+    return line[2:].split(" | ", 1)[0] not in moved
+
+
 def refusals(log):
     """Return the lines of a signoff sim log in which a bench printed no figure."""
     return [line.strip() for line in log.splitlines() if "no figure" in line or "ngspice" in line.lower()]
@@ -35,9 +60,14 @@ def main():
         "# Crossings",
         "",
         "Each bench of the regulator was run once by `signoff sim benches/crossings.toml` at each",
-        f"crossing below, on {date.today().isoformat()}, on the schematic, without mismatch. The tables",
-        "are signoff's own, with its status for each row at that crossing. A row that a bench",
-        "could not measure is listed with the bench's reason.",
+        f"crossing below, on {date.today().isoformat()}, with the extracted core, without mismatch. The",
+        "tables are signoff's own, with its status for each row at that crossing. A row that a",
+        "bench could not measure is listed with the bench's reason. Rows whose own conditions",
+        "set the temperature (those kept from earlier crossings) ran at another crossing and",
+        "are left out; they are signoff rows of signoff/ldo.toml on the corner with the same",
+        "process and passives. signoff sim words every status as \"on the schematic\", since a",
+        "sim is not a sign-off; the last line of each crossing names the leaves that were",
+        "schematics, and ldo_core was its extraction.",
         "",
     ]
     for corner in corners():
@@ -48,8 +78,14 @@ def main():
         if not table.exists() or not log.exists():
             raise SystemExit(f"crossing {name}: no run in {folder}")
         lines += [f"## {name} ({describe(corner)})", ""]
-        lines += table.read_text().rstrip().splitlines()
-        missing = refusals(log.read_text(errors="replace"))
+        moved = moved_rows()
+        lines += [line for line in table.read_text().rstrip().splitlines() if keep(line, moved)]
+        tail = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("Not a sign-off.")]
+        if not tail:
+            raise SystemExit(f"crossing {name}: {log} has no closing line from signoff sim")
+        lines += ["", tail[-1]]
+        missing = [line for line in refusals(log.read_text(errors="replace"))
+                   if not any(f"row {row}," in line for row in moved_names())]
         if missing:
             lines += ["", "Runs that gave no figure:", ""]
             lines += [f"- `{line}`" for line in missing]

@@ -35,13 +35,13 @@ xdut vin_stage 0 vo1 vo2 nbias pbias ldo_stage2
 
 * read the supply
 * Every reset drops the save list, so it is repeated before each analysis.
-save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmpu.nsg13_hv_pmos[ids]
 op
 let vin_level = v(supply)
 set vin_v = $&vin_level
 
 * find the vo2 level where the main pass carries 1 mA
-save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmpu.nsg13_hv_pmos[ids]
 dc vhold 0 $vin_v 2m
 meas dc vo2_start_v find v(vo2) when i(vmain)=1e-3
 set vo2_v = $&vo2_start_v
@@ -49,7 +49,7 @@ set vo2_v = $&vo2_start_v
 * sweep vo1 with vo2 held there
 alterparam vo2_hold = $vo2_v
 reset
-save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmpu.nsg13_hv_pmos[ids]
 dc vdrive 0 $vin_v 1m
 let inet = i(vhold)
 let isub = i(vsub)
@@ -57,34 +57,22 @@ meas dc vo1_on_v find v(vo1) when inet=0
 meas dc ion find isub when inet=0
 meas dc vo1_noload_v find v(vo1) when isub=0.4e-6
 
-* trip point of the pull-down boost, with 1 mA already in the main pass
-let iboostdc = @n.xdut.xmp.nsg13_hv_nmos[ids]
-if vecmax(iboostdc) > 100n
-  meas dc iboost_on find isub when iboostdc=100n
-  let boost_ratio = iboost_on / ion
-  echo "stage2_boost_ratio = $&boost_ratio"
-else
-  echo "the pull-down boost stays under 100 nA over the sweep, so no trip figure"
-end
-
 set vo1_on = $&vo1_on_v
 set vo1_noload = $&vo1_noload_v
 set ion_a = $&ion
 
-* hold the threshold and read the idle boost and ground currents
+* hold the threshold and read the idle pull-up boost and ground currents
 alterparam vo1_start = $vo1_on
 alterparam vo1_floor = $vo1_on
 alterparam vo2_start = $vo2_v
 reset
-save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmpu.nsg13_hv_pmos[ids]
 tran 10n 5u
-let iboost = @n.xdut.xmp.nsg13_hv_nmos[ids]
 let iboostup = @n.xdut.xmpu.nsg13_hv_pmos[ids]
-meas tran iboost_avg avg iboost from=3u to=5u
 meas tran iboostup_avg avg iboostup from=3u to=5u
 meas tran ignd_avg avg i(vstage) from=3u to=5u
 meas tran inet_avg avg i(vhold) from=3u to=5u
-let boost_na = (abs(iboost_avg) + abs(iboostup_avg))*1e9
+let boost_na = abs(iboostup_avg)*1e9
 let ignd_ua = ignd_avg*1e6
 echo "stage2_boost_idle_na = $&boost_na"
 echo "stage2_ignd_ua = $&ignd_ua"
@@ -106,7 +94,7 @@ alterparam vo1_floor = 0.35
 alterparam vo2_start = $vin_v
 alterparam rhold = 1e15
 reset
-save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmpu.nsg13_hv_pmos[ids]
 tran 0.2n 600n
 meas tran vo2_before find v(vo2) at=195n
 let drift = abs(vo2_before - $vin_v)
@@ -129,7 +117,7 @@ alterparam vo1_start = $vo1_noload
 alterparam vo1_floor = $vo1_noload
 alterparam vo2_start = $vin_v
 reset
-save v(supply) v(vo1) v(vo2) v(xdut.det) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmp.nsg13_hv_nmos[ids] @n.xdut.xmpu.nsg13_hv_pmos[ids]
+save v(supply) v(vo1) v(vo2) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmpu.nsg13_hv_pmos[ids]
 tran 0.1u 40u
 meas tran iq_avg avg i(vstage) from=30u to=40u
 meas tran imain_avg avg i(vmain) from=30u to=40u

@@ -270,3 +270,90 @@ its gate contact's Via1 and its strip's Via1 0.20 um apart on one lane, under
 the 0.22 um of V1.b; such diodes are drawn at L 0.5 um. Runs of PMOS more
 than 20 um from an n-tap failed LU.a in the new feedforward rows; taps now
 stand between the groups.
+
+**I_ON read before it settled.** The ion bench first read the sub pass
+share at 50 to 60 us: 528 uA at slow_cold, still falling by about 70 uA
+every 5 us. Read at 82.5 to 90 us and refused when it had moved more than
+3 % since the 7.5 us before, it refused 3 of 30 mismatch samples at
+slow_cold (3.2 to 4 % moves); a 250 us run of one of them settled with a time
+constant near 11 us (641, 553, 517, 504, 500, 498 uA in 10 us windows from
+60 us). A longer run would have cost CI about a third more on 90 runs. A DC
+operating point taken after a power-up (optran, then op) was tried and
+dropped: it gave 607 uA where the transient settles at 498 uA, and a run on
+from it left that point within 10 us. The bench now reads three 10 us windows
+from 60 to 90 us and takes the Aitken limit of the tail when it is still
+moving (492 uA for that sample), and refuses a sequence that is not a
+decaying tail.
+
+**Bursts of oscillation on a 2 mA plateau under mismatch.** In the
+same runs, slow_cold mismatch sample 12 (the one with the highest I_ON, 808
+uA once settled, against 268 to 492 uA for the others) oscillated near
+2 MHz with 400 mV peak to peak in bursts from 20 to 75 us, while its sub pass
+share passed 900 to 1000 uA, and was quiet from 90 us on. vo1 and vo2 both
+swing; vout tops out flat near 1.33 V for about 0.3 us a cycle. Cutting the
+kick clamp's capacitor to 1 % (a copy of the extracted netlist) changed
+nothing, so the clamp is not the cause. The loop bench at 2 mA with the same
+seed found vout ringing by 102 mV (0 pF) and 381 mV (100 pF) after its 60 us
+power-up; at the DC point that it then solves, the small-signal margin at
+100 pF is 45.3 deg at 4.17 MHz, so the burst is a large-signal cycle. In each
+cycle, while vout sits near 1.33 V, vo1 rises (the sub pass turning off)
+and vo2 falls (the main pass turning on). With the output of stage2's
+pull-down boost (xmp) cut in a copy of the extracted netlist, the same
+sample shows no burst: the share falls smoothly from 1320 uA at 30 us to
+817 uA at 150 us, 0.4 mV of ripple at most from 50 us. So the boost, whose
+threshold near 1.4 I_ON is set by its own replica and xmth, fires near the
+operating point when mismatch puts I_ON close to that threshold (this
+sample: I_ON 2.3 times its nominal 358 uA), and the slow settling of I_ON
+after start-up (the ref_err loop) carries the share through the boost's
+threshold for tens of microseconds.
+
+Raising the boost's threshold to about 2 I_ON (xmth 60 um, xlimit 14.5 um)
+ended the bursts at slow_cold (30 samples, start-up settling at most
+0.29 %; one sample's share was still falling through 1.46 mA at 90 us) but
+made the 100 pF step at ff, -40 C, 3.0 V ring to 785 mV of undershoot and
+1.80 V. With the boost's output cut instead, nine loadstep runs (tt,
+slow_cold and fast_hot at 0 and 100 pF; ff and ss at -40 C, 3.0 V; ss at
+85 C, 1.5 V; copies of the extracted netlist) gave at 100 pF an undershoot
+of 363, 360 and 360 mV at tt, slow_cold and fast_hot (364 and 361 mV at tt
+and slow_cold in the last run with the boost), 410.1 mV at ss, 85 C, 1.5 V
+(410.8), 318.6 mV at ff, -40 C, 3.0 V (319.1) and 350.7 mV at ss, -40 C,
+3.0 V (383.9), and the step overshoot there fell from 217 to 165 mV: the
+feedforward OTA's pull-down, biased
+from the sub pass replica, now does the boost's work. The pull-down boost
+is removed from ldo_stage2 (13 devices), and its rows from the layout.
+In the signoff run of 2026-12-22 after the removal (``signoff run
+signoff/ldo.toml``, 22 min on 8 cores), the start-up settling of the 2 mA
+plateau stayed within 0.36 % over the 90 samples, the step overshoot at
+-40 C, 3.0 V was 169 mV (ss) and 161 mV (ff), and the undershoot at ss,
+85 C, 1.5 V 401.9 mV. The boost had also held the sub pass share near its
+threshold: without it the nominal I_ON rose from 449, 358 and 601 uA to
+639, 472 and 765 uA (tt, slow_cold, fast_hot), and over mismatch at
+slow_cold from at most 492 uA to 257 to 1081 uA, one sample over the
+1000 uA of threshold_current_mismatch. The spread of the balance that sets
+I_ON (about 2700 times any DC current into vo2) is the next thing to
+narrow; the row stays in signoff/pending until then.
+
+**Crossings on the schematic.** ``make crossings`` first ran on the
+schematic. There, sf and fs stopped with a time step too small near 15 us
+in the quiescent and start-up benches, the supply bench found no operating
+point at ff, -40 C, 1.8 V, and the 100 pF step at ff, -40 C, 3.0 V rang to
+480 mV of undershoot and 363 mV of overshoot. With the extracted core the
+same runs complete, and the ff, -40 C, 3.0 V step gives 319 mV and 99 mV
+(``signoff sim signoff/ldo.toml loadstep --corner fast_hot --at temp=-40
+--at vdd=3.0``). The crossings now run with the extracted core, as the rows
+are judged.
+
+**Load step at the two far crossings.** With stage2's pull-down boost still
+in, the locked load_step_undershoot missed by 11 mV at ss, 85 C, 1.5 V
+(410.8 mV) and held at ss, -40 C, 3.0 V (383.9 mV); the step overshoot at
+ss, -40 C, 3.0 V with 100 pF was 217 mV (401.9, 343.9 and 169.3 mV once the
+boost was removed).
+Three changes to Cc, ccp and Cm were run at both crossings on copies of the
+extracted netlist (recorded under doc/attempts): the larger Cc that mends
+the hot crossing (399.3 mV) takes the cold one to 417.4 mV. The cause is the
+first dip at 85 C, about 0.1 us into the edge, set by how soon vo1 leaves
+its light-load level.
+
+**Loaded start-up overshoot.** At sf with a 120 ohm load and 100 pF, vout
+rose 5.2 % above its settled value after the VIN ramp (fs: 0.7 %). No row
+limits this: startup_overshoot is read at 1 uA.

@@ -107,23 +107,18 @@ STAGE2 = [
          below=["vin", "down", "rise", "kick"],
          above=["vo1", "pbias"]),
     dict(name="stage2_chains_b",
-         elements=["tap:vin", "xmmc", "xmmb", "xmma", "xmdet:flip", "xlimit", "xmbb", "xmba", "tap:vin",
-                   "xmgain:flip", "xmpu", "tap:vin"],
-         below=["vin", "det", "sense", "pull", "rise"],
-         above=["vo1", "vo2", "ref_err"]),
-    dict(name="stage2_tall",
-         elements=["tap:vin", "xmth", "tap:vin"],
-         below=["vin", "det"],
-         above=["ref_err"]),
+         elements=["tap:vin", "xmpu", "tap:vin"],
+         below=["vin", "rise"],
+         above=["vo2"]),
     dict(name="stage2_mirror",
-         elements=["tap:vss", "xm13a:flip", "xm13b", "xm14:flip", "xm13c", "tap:vss", "xmpull:flip", "xmp", "tap:vss"],
-         below=["vss", "down", "vo2", "pull"],
-         above=["down", "pull"]),
+         elements=["tap:vss", "xm13a:flip", "xm13b", "xm14:flip", "xm13c", "tap:vss"],
+         below=["vss", "down", "vo2"],
+         above=["down"]),
     dict(name="stage2_n",
          elements=["tap:vss", "xmd:flip", "xmusa", "xmusb:flip", "xkickoff", "tap:vss", "xsense", "tap:vss",
-                   "xerr:flip", "xstart", "xmsense:flip", "xmcopy", "tap:vss"],
-         below=["vss", "bref", "rise", "kick", "degen", "fold", "ref_err", "sense", "det"],
-         above=["bref", "gate", "nbias", "kick", "sense"]),
+                   "xerr:flip", "xstart", "tap:vss"],
+         below=["vss", "bref", "rise", "kick", "degen", "fold", "ref_err"],
+         above=["bref", "gate", "nbias", "kick"]),
 ]
 
 # Rows of the first stage, with the input pair in common centroid
@@ -230,14 +225,15 @@ class Beside:
         self.parts = parts
 
 
-# Stage2 and the feedforward OTA on the left, with ref_err's cap over the reference units, and
-# the first stage on the right under Cc, over the reference resistors and the tall stage2 devices
+# Stage2 and the feedforward OTA's devices on the left, with ref_err's cap over the reference
+# units, and the first stage on the right under Cc, over the reference resistors and the tall
+# stage2 devices, with the OTA's resistors and capacitors (ffota_passive) at the top
 FLOORPLAN = Beside(
     Stack("stage2_n", "stage2_units_a", "stage2_units_b", "stage2_up_a", "stage2_up_b",
           "stage2_mirror", Beside(Stack("stage2_chains_a", "stage2_chains_b", "stage1_misc_p", align="right"), "stage2_cap"),
           "ffota_n_ref", "ffota_n_out", "ffota_p_bias", "ffota_p_follow", "ffota_p_out",
           Beside("discharge_n", "discharge_p", "pass_sub"), "discharge_clamp", align="right"),
-    Stack(Beside("stage2_tall", "stage2_res"), Beside("stage1_latch_n", "stage1_latch_p"), "stage1_loads",
+    Stack("stage2_res", Beside("stage1_latch_n", "stage1_latch_p"), "stage1_loads",
           "stage1_misc_n", "stage1_sinks_a", "stage1_sinks_b",
           Beside(Stack("stage1_pair_a", "stage1_pair_b"), "stage1_detect"), Beside("caps_cc", "caps_cm"),
           "ffota_passive"),

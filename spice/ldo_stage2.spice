@@ -59,25 +59,13 @@ xm13b down down vss vss sg13_hv_nmos w=1.3u l=10u
 xm13c down down vss vss sg13_hv_nmos w=1.3u l=10u
 xm14 vo2 down vss vss sg13_hv_nmos w=1.3u l=10u ; one unit
 
-* pull-down boost
-* The sub pass replica is compared with a threshold near 1.4 I_ON plus a main
-* pass replica, and the excess is mirrored x12 onto vo2. The main pass
-* replica ends the boost once the main pass carries a few mA, which keeps the
-* boost from overshooting vo2 and, at heavy load, from firing on ripple. The
-* threshold source hangs on ref_err, so the swing of det cannot move it.
-xlimit top ref_err vin vin sg13_hv_pmos w=10.5u l=1u ; caps the replica near 5.5 uA at tt, so fast_hot is not overdriven
-xmba sense vo1 mb_1 vin sg13_hv_pmos w=1.6u l=0.4u ; 2 in series, sub pass / 150
-xmbb mb_1 vo1 top vin sg13_hv_pmos w=1.6u l=0.4u
-xmsense sense sense vss vss sg13_hv_nmos w=1u l=1u ; small gate, fast at a few uA
-xmcopy det sense vss vss sg13_hv_nmos w=1u l=1u ; 1:1
-xmth det ref_err vin vin sg13_hv_pmos w=40u l=4u ; 4 uA at tt, L of 4 um to track the units
-xmma det vo2 mm_1 vin sg13_hv_pmos w=1.4u l=0.4u ; 3 in series, main pass / 1500
-xmmb mm_1 vo2 mm_2 vin sg13_hv_pmos w=1.4u l=0.4u
-xmmc mm_2 vo2 vin vin sg13_hv_pmos w=1.4u l=0.4u
-xmdet det det vin vin sg13_hv_pmos w=1u l=1u ; takes the excess, small gate for speed
-xmgain pull det vin vin sg13_hv_pmos w=4u l=1u ; x4
-xmpull pull pull vss vss sg13_hv_nmos w=1u l=1u ; small gate for speed
-xmp vo2 pull vss vss sg13_hv_nmos w=3u l=1u ; x3, small drain on vo2
+* no pull-down boost
+* On a load step the feedforward OTA's pull-down, biased from a sub pass
+* replica, drives vo2 down. A boost here, which mirrored the excess of a sub
+* pass replica over about 1.4 I_ON onto vo2, fired near the operating point
+* when mismatch brought I_ON near its threshold, in bursts of a 2 MHz cycle,
+* and changed no step figure when cut (Design notes, Closing the design over
+* corners and crossings).
 
 * copy the reference for the pull-up boost and the start-up
 xrefa bref ref_err vin vin sg13_hv_pmos w=0.8u l=16u ; two units, 40 nA at tt

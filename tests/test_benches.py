@@ -18,7 +18,7 @@ FIGURES = {
     "psr": ["psr_db"],
     "accuracy": ["error_pct"],
     "startup": ["settle_pct", "overshoot_pct"],
-    "ion": ["ion_ua"],
+    "ion": ["ion_ua", "settle_pct"],
 }
 BENCHES = list(FIGURES)
 FIGURE = re.compile(r"^(\w+) *= *(\S+)$")
@@ -124,6 +124,24 @@ class KnownFigures(unittest.TestCase):
         # rest crosses the 2 ohm: vout = (1.21 + 2 * 1.5 mA) / (1 + 2 / 600)
         vout = (1.21 + 2 * 1.5e-3) / (1 + 2 / 600)
         self.assertAlmostEqual(figures["ion_ua"], vout / 600 * 1e6 - 1500, delta=1.0)
+
+    def test_threshold_tail(self):
+        figures = simulate("share_tail", ["ion"], accepted=True)["ion"]
+        # The main pass stand-in settles to 1.5 mA with 20 us, so at 60 to 90 us
+        # the share is still about 20 uA high; the Aitken limit of the three
+        # windows of an exponential is its final value, as in test_threshold_split.
+        vout = (1.21 + 2 * 1.5e-3) / (1 + 2 / 600)
+        self.assertAlmostEqual(figures["ion_ua"], vout / 600 * 1e6 - 1500, delta=1.0)
+        self.assertLess(figures["settle_pct"], 0.05)
+
+    def test_threshold_swing(self):
+        figures = simulate("share_swing", ["ion"])["ion"]
+        # A share that rises and falls is no settling tail: no ion_ua, but the
+        # plateau is in regulation, so its settling is still printed.
+        self.assertNotIn("ion_ua", figures)
+        self.assertLess(figures["settle_pct"], 0.1)
+        log = next((ROOT / "build" / "signoff" / "share_swing.sim.ion" / "spec" / "ion").glob("*/run.log"))
+        self.assertIn("not a settling tail", log.read_text(errors="replace"))
 
     def test_release_tail(self):
         figures = simulate("tail", ["loadstep"], accepted=True)["loadstep"]

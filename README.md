@@ -3,63 +3,93 @@
 An output-capacitor-less low-dropout regulator for the always-on domain of a
 sensor-node chip on IHP SG13G2. It takes 1.5 to 3.0 V on VIN and delivers
 1.2 V to sg13_lv logic, 0 to 10 mA into 0 to 100 pF, from -40 to 85 C, and
-draws 1.24 uA without load at the typical corner. A 0.6 V reference comes
+draws 1.57 uA without load at the typical corner. A 0.6 V reference comes
 from outside. Every MOS device is sg13_hv.
 
 The regulator is a multipath design. At light load the first stage drives a
-small sub pass device directly, so the loop has two stages and a cascode
-Miller capacitor Cc sets its bandwidth. Above a threshold current I_ON
-(430 uA at the typical corner) a push-pull second stage turns on the large
-main pass device, and a class-AB feedforward OTA drives the main pass gate
-straight from the feedback node. A second Miller capacitor Cm across the
-main pass closes a local loop round it. A weak-inversion beta multiplier
-biases everything, and the rhigh divider returns VOUT/2.
+small sub pass device directly, so the loop has two stages and a Miller
+capacitance Cc, split between the sources of the two cascodes of stage1's
+output branch (cc 1.75 pF, ccp 0.25 pF), sets its bandwidth. Above a
+threshold current I_ON (639 uA at the typical corner) the second stage
+turns on the large main pass device, and a class-AB feedforward OTA, biased
+from replicas of the two pass devices, drives the main pass gate straight
+from the feedback node on load edges. A second Miller capacitor Cm across the
+main pass closes a local loop round it. On a load release, ldo_discharge
+takes the excess charge off vout: a strong sink driven by stage1's release
+detector, a bleed driven by the loop once the sub pass is off, and a clamp
+kicked by a fast rise. A weak-inversion beta multiplier biases everything,
+and the rhigh divider returns VOUT/2.
 
 ```
-                  ldo_bias -- nbias, pbias, ncascode, pcascode --> ldo_core
-                                                                      |
- vref -->(+)+--------+ vo1 +--------+ vo2                             |
-   fb -->(-)| stage1 +--+-->| stage2 +--+-----------> ldo_pass_main --+
-            +---+----+  |  +--------+  |  Cm (vo2 to vout)          |
-                |       +---------------------------> ldo_pass_sub --+-- vout
- vref, fb ----------------> ffota -----+                             |
-                +--------- Cc (cc to vout) ----------------------------+
-   fb <----------------------------- ldo_divider (rhigh, VOUT/2) <---+
+        ldo_bias -- nbias, pbias, ncascode, pcascode --> every block of ldo_core
+
+  ldo_core                          vo1
+              +--------+--------+------------------------> ldo_pass_sub --+
+ vref --->(+) |        |        |                                          |
+   fb --->(-) | stage1 |        +--> stage2 ---+ vo2                       |
+              |        |        |              +-----> ldo_pass_main ------+--> vout
+              +-+----+-+        +--> ffota ----+       Cm from vo2 to vout |
+                |    |  (vref, fb, vo1 and vo2 replicas)                   |
+                |    +-- release --> ldo_discharge (sinks on vout) --------+
+                +------- Cc: cc and ccp to vout ---------------------------+
+   fb <------------------------------ ldo_divider (rhigh, VOUT/2) <--------+
 ```
 
 ## Results
 
-Figures from `signoff run signoff/ldo.toml` of 2026-12-21, on the schematic
-(nothing is drawn yet). Corners: tt (1.8 V, 27 C), slow_cold (ss, wcs
-passives, 1.5 V, -40 C) and fast_hot (ff, bcs passives, 3.0 V, 85 C). Each
-cell gives the worst value over the row's conditions at that corner.
+Figures from `signoff run signoff/ldo.toml` of 2026-12-22 (22 minutes on 8
+cores), with ldo_core simulated from the extraction of its drawn layout and
+ldo_bias, ldo_pass_main and ldo_divider from their netlists. Corners: tt
+(1.8 V, 27 C), slow_cold (ss, wcs passives, 1.5 V, -40 C) and fast_hot (ff,
+bcs passives, 3.0 V, 85 C). Each cell gives the worst value over the row's
+conditions at that corner; a row kept from a crossing runs on the corner
+with the same process and passives, at the temperature and VIN it names.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
-| quiescent_current (uA, no load) | at most 3.5 | 1.24 | | | met |
-| ground_current (uA, 10 mA), stretch | at most 20 | 4.85 | 5.17 | 5.95 | met |
-| phase_margin (deg, 1 uA, 100 uA, 10 mA; 0, 100 pF) | at least 45 | 55.2 | 28.5 | 65.9 | pending |
-| phase_margin_transition (deg, 200 uA to 3 mA) | at least 45 | 83.6 | 77.0 | 85.0 | met |
-| load_step_undershoot (mV, 1 uA to 10 mA, 100 pF) | at most 400 | 378 | 438 | 388 | pending |
-| load_step_undershoot_stretch (mV) | at most 200 | 378 | 438 | 388 | stretch, missed |
-| load_step_settling (%) | at most 1 | 0.013 | 0.013 | 0.005 | met |
-| load_release_overshoot (mV, 10 mA to 1 uA) | at most 400 | 302 | 300 | 564 | pending |
-| load_regulation (mV, 1 uA to 10 mA) | at most 5 | 0.09 | 0.37 | 0.61 | met |
-| output_voltage_typical (%) | at most 1 | 0.006 | | | met |
-| output_voltage (%) | at most 2 | 0.006 | 0.021 | 0.049 | met |
-| psr (dB, 10 kHz, 10 mA, VIN 1.8 and 3.0 V) | at least 30 | 58.6 | 61.4 | 59.0 | met |
-| output_error (%, 3 sigma of 30 samples) | within 2 | -1.41 to 1.50 | | | met |
-| startup_settling (%, from 50 us) | at most 2 | 0.00005 | 0.024 | 0.00001 | met |
-| startup_overshoot (%) | at most 5 | 0 | 0.62 | 1.84 | met |
+| quiescent_current (uA, no load) | at most 3.5 | 1.57 | | | met |
+| ground_current (uA, 10 mA), stretch | at most 20 | 8.79 | 7.44 | 12.73 | met |
+| phase_margin (deg, 1 uA, 100 uA, 10 mA; 0, 100 pF) | at least 45 | 86.8 | 64.5 | 73.8 | met |
+| phase_margin_transition (deg, 200 uA to 3 mA) | at least 45 | 90.3 | 90.9 | 89.6 | met |
+| load_step_undershoot (mV, 1 uA to 10 mA in 1 us, 100 pF) | at most 400 | 356 | 353 | 352 | met |
+| load_step_undershoot_stretch (mV) | at most 200 | 356 | 353 | 352 | stretch, missed |
+| load_step_settling (%) | at most 1 | 0.12 | 0.035 | 0.22 | met |
+| load_step_overshoot (mV; 0, 100 pF) | at most 200 | 190 | 104 | 221 | missed, out of reach (three attempts) |
+| load_release_overshoot (mV; 0, 100 pF) | at most 400 | 301 | 250 | 345 | met |
+| load_release_settling (%, 10 to 50 us after the edge) | at most 1 | 0.44 | 0.44 | 0.13 | met |
+| load_regulation (mV, 1 uA to 10 mA) | at most 5 | 1.66 | 1.42 | 1.33 | met |
+| output_voltage_typical (%) | at most 1 | 0.11 | | | met |
+| output_voltage (%) | at most 2 | 0.11 | 0.066 | 0.11 | met |
+| psr (dB, 10 kHz, 10 mA, VIN 1.8 and 3.0 V) | at least 30 | 45.8 | 48.1 | 46.1 | met |
+| output_error (%, 3 sigma of 30 samples) | within 2 | -1.39 to 1.24 | | | met |
+| startup_settling (%, from 50 us) | at most 2 | 0.012 | 0.026 | 0.0012 | met |
+| startup_overshoot (%) | at most 5 | 0.001 | 0.24 | 3.42 | met |
+| startup_loaded_settling (%, 120 ohm) | at most 2 | 0.0012 | 0.015 | 0.0001 | met |
 | bias_startup (nA) | at least 10 | 40.5 | 21.0 | 78.9 | met |
-| threshold_current (uA) | 200 to 1000 | 429 | 243 | 854 | met |
+| threshold_current (uA) | 200 to 1000 | 639 | 472 | 765 | met |
+| threshold_current_mismatch (uA, 30 samples) | 200 to 1000 | 361 to 539 | 257 to 1081 | 480 to 691 | missed, pending |
+| startup_settling_2ma_mismatch (%, 30 samples) | at most 2 | 0.14 | 0.36 | 0.025 | met |
+| cold_high_ripple (mV, -40 C, 3.0 V) | at most 1 | | 0.16 | 0.038 | met |
+| load_step_undershoot_hot_low (mV, ss, 85 C, 1.5 V) | at most 400 | | 402 | | missed, out of reach (three attempts) |
+| load_step_undershoot_cold_high (mV, -40 C, 3.0 V) | at most 400 | | 344 | 312 | met |
+| load_step_overshoot_cold_high (mV, -40 C, 3.0 V) | at most 200 | | 169 | 161 | met |
+| load_release_overshoot_cold_high (mV, -40 C, 3.0 V) | at most 400 | | 275 | 252 | met |
+| load_release_settling_cold_high (%, -40 C, 3.0 V) | at most 1 | | 0.92 | 0.29 | met |
 | noise_model (dB) | at most 3 | | | | pending, no model yet |
 
-The run ends in SIGNOFF OPEN: every row that is not met stands in
+The drawn core alone (`signoff run signoff/ldo_core.toml`, same day): DRC
+clean, LVS matched, capacitance extracted; core_quiescent_current 1.04 uA at
+tt (at most 1.1 uA, the architecture's 0.4 + 0.4 + 0.3 uA), and as a stretch
+row 0.56 and 1.92 uA at slow_cold and fast_hot (at most 1.5 uA). Its area is
+47208 um2 (189.9 um by 248.5 um), reported only; the planted layout fault
+`dummy_gate_on_input` is caught by LVS. The crossings of the specification's
+ranges are in doc/crossings.md, generated by `make crossings`.
+
+Each run ends in SIGNOFF OPEN at best: every row that is not met stands in
 `signoff/pending` with its figure and reason, together with the parts not
-built yet (the layout of ldo_core, the model and its datasheet, two planted
-faults and the crossing runs). The planted fault `bias_startup_dead` is
-caught by bias_startup at every corner.
+built yet (the model, its noise row and the model's planted fault). Only a
+run that ends in SIGNOFF PASS is signed off. The planted fault
+`bias_startup_dead` is caught by bias_startup at every corner.
 
 ## Commands
 
@@ -72,8 +102,12 @@ then the open items):
 
     make test
 
-`make review` runs the block benches (ffota, stage2) and the loop bench at
-10 mA at all three corners, for the figures that the design review quotes.
+`make review` runs the block benches (stage1, ffota, stage2) on the
+schematic and the loop bench at 10 mA at all three corners, for the figures
+that the design review quotes. `make crossings` runs every bench once at
+each crossing of the specification's ranges outside the three corners, with
+the extracted core, and writes `doc/crossings.md` (about an hour on 8
+cores; misses are recorded, not fatal).
 
 Draw the control core into `build/gds/ldo_core.gds`, and its picture into
 `doc/ldo_core_layout.png`:
@@ -97,12 +131,12 @@ run that ends in SIGNOFF PASS is signed off.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit per block: ldo (top), ldo_bias, ldo_core, ldo_stage1, ldo_stage2, ldo_ffota, ldo_pass_sub, ldo_pass_main, ldo_divider |
-| benches/ | ngspice decks, one per bench |
+| spice/ | one subcircuit per block: ldo (top), ldo_bias, ldo_core, ldo_stage1, ldo_stage2, ldo_ffota, ldo_pass_sub, ldo_discharge, ldo_pass_main, ldo_divider |
+| benches/ | ngspice decks, one per bench; the crossing corners (crossings.toml) and the generator of their record |
 | signoff/ | the configuration, the copied lock and the open items |
 | layout/ | the klayout.db script that draws ldo_core, and the script of its picture |
 | tests/ | tests of the benches against circuits with known figures (cases/), and planted faults (faults/) |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, the design notes, the crossing record (generated), the records of attempts on rows out of reach (attempts/), and the picture of the drawn core |
 
 ## Ports
 
