@@ -354,6 +354,34 @@ the hot crossing (399.3 mV) takes the cold one to 417.4 mV. The cause is the
 first dip at 85 C, about 0.1 us into the edge, set by how soon vo1 leaves
 its light-load level.
 
-**Loaded start-up overshoot.** At sf with a 120 ohm load and 100 pF, vout
-rose 5.2 % above its settled value after the VIN ramp (fs: 0.7 %). No row
-limits this: startup_overshoot is read at 1 uA.
+**Loaded start-up overshoot, first seen.** At sf with a 120 ohm load and
+100 pF, vout rose 5.2 % above its settled value after the VIN ramp (fs:
+0.7 %), with stage2's pull-down boost still in. No row limited this then:
+startup_overshoot is read at 1 uA (see the last notes).
+
+**Waveforms after the removal of the boost.** Read from reruns of the
+signoff run's decks with the waveforms written: at fast_hot with no load
+capacitor the step rings near 10 MHz for about 0.2 us (0.60 to 1.42 V), then
+vout sits near 1.05 V for about 1 us and returns to 1.2 V by about 3 us after
+the edge; the release overshoots to 1.54 V and then dips to 1.08 V, 0.4 us
+after the end of the edge, back by about 5 us. At ss, -40 C, 3.0 V with
+100 pF the release dips to 1.16 V about 3 us after the edge and returns over
+about 10 us, the tail that load_release_settling_cold_high reads (0.92 %).
+No row limits the dips below 1.2 V after a release or the step's undershoot
+with no load capacitor; the locked undershoot is read at 100 pF.
+
+**Start-up into a 10 mA load at -40 C and 3.0 V.** ``make crossings`` with
+the extracted core found the output of a start-up into 120 ohm at ss, -40 C,
+3.0 V rising 38 % above its settled value (33 % at 100 pF): vout stays near
+0 V until about 8 us, then jumps in spikes and reaches 1.66 V near 13 us
+before it settles by 15 us. No row read it, since startup_overshoot is taken
+at 1 uA: startup_loaded_overshoot (every corner) and
+startup_loaded_overshoot_cold_high (ss and ff at -40 C, 3.0 V) now do, the
+latter open. The same runs gave 5.4 % at sf and 6.5 % at tt with res wcs and
+cap bcs (100 pF), crossings with no corner of their own. Not yet worked on.
+
+**A crossing that ngspice could not solve.** At ff, -40 C, 3.0 V the loop
+bench at 3 mA and 100 pF stopped in its transient operating point with a
+singular matrix at stage1's tail device. The same deck without ``klu`` in
+its options ran and gave 123.9 deg of phase margin; the runs keep KLU for
+their time, and the item stays listed in signoff/pending.

@@ -303,7 +303,9 @@ otherwise.
        402 mV, missed after three recorded attempts (doc/attempts). The
        100 pF step at ff, -40 C, 3.0 V, which rang on the schematic, and
        the step overshoot at -40 C, 3.0 V are new rows here.
-     - ``make crossings`` (doc/crossings.md, generated, misses too); rows
+     - ``make crossings`` (doc/crossings.md, generated, misses too; tt
+       with res wcs and cap bcs: release overshoot 318 mV, but a step
+       undershoot of 409.7 mV, in signoff/pending); rows
        load_step_undershoot_hot_low, load_step_undershoot_cold_high,
        load_step_overshoot_cold_high, load_release_overshoot_cold_high,
        load_release_settling_cold_high, cold_high_ripple: 402 mV (missed, out of reach); 344 and 312 mV, 169 and 161 mV, 275 and 252 mV, 0.92 and 0.29 %, 0.16 and 0.038 mV (ss and ff at -40 C, 3.0 V)
@@ -316,7 +318,9 @@ otherwise.
        sub pass carries more than 4 I_B (near 200 uA at tt), and held
        until the bias restarts.
      - project row startup_loaded_settling (120 ohm, CL 0 and 100 pF, every
-       corner): 0.0012, 0.015 and 0.0001 % (tt, slow_cold, fast_hot)
+       corner): 0.0012, 0.015 and 0.0001 % (tt, slow_cold, fast_hot); rows
+       startup_loaded_overshoot and startup_loaded_overshoot_cold_high,
+       added at the end: 38 % at ss, -40 C, 3.0 V, open
    * - 7
      - Mismatch: output_error with 25 % margin, and the spread of I_ON
        (a balance of two currents near 100 nA, moved about 2700 times by

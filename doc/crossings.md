@@ -3,248 +3,225 @@
 # Crossings
 
 Each bench of the regulator was run once by `signoff sim benches/crossings.toml` at each
-crossing below, on 2026-12-22, on the schematic, without mismatch. The tables
-are signoff's own, with its status for each row at that crossing. A row that a bench
-could not measure is listed with the bench's reason.
+crossing below, on 2026-12-22, with the extracted core, without mismatch. The
+tables are signoff's own, with its status for each row at that crossing. A row that a
+bench could not measure is listed with the bench's reason. Rows whose own conditions
+set the temperature (those kept from earlier crossings) ran at another crossing and
+are left out; they are signoff rows of signoff/ldo.toml on the corner with the same
+process and passives. signoff sim words every status as "on the schematic", since a
+sim is not a sign-off; the last line of each crossing names the leaves that were
+schematics, and ldo_core was its extraction.
 
 ## ss_hot_low (ss, 1.5 V, 85 C, res wcs, cap wcs)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.5879 | uA | ss_hot_low | 1.5879 | 1.5879 | met on the schematic |
-| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 16.58 | uA | ss_hot_low | 16.58 | 16.58 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 88.032 | deg | ss_hot_low cload=1e-10 iload=1e-06 | 88.032 | 93.137 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 403.52 | mV | ss_hot_low | 403.52 | 403.52 | missed on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.40161 | % | ss_hot_low | 0.40161 | 0.40161 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 403.52 | mV | ss_hot_low | 403.52 | 403.52 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 2.468 | mV | ss_hot_low | 2.468 | 2.468 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.16567 | % | ss_hot_low | 0.16567 | 0.16567 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.16567 | % | ss_hot_low | 0.16567 | 0.16567 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 44.349 | dB | ss_hot_low cload=0 vdd=1.8 | 44.349 | 44.401 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.023514 | % | ss_hot_low cload=0 | 0.020491 | 0.023514 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.00083343 | % | ss_hot_low cload=1e-10 | 0.00075009 | 0.00083343 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.5839 | uA | ss_hot_low | 1.5839 | 1.5839 | met on the schematic |
+| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 10.59 | uA | ss_hot_low | 10.59 | 10.59 | met on the schematic (stretch) |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 87.399 | deg | ss_hot_low cload=1e-10 iload=1e-06 | 87.399 | 91.512 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 401.87 | mV | ss_hot_low | 401.87 | 401.87 | missed on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.40636 | % | ss_hot_low | 0.40636 | 0.40636 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 401.87 | mV | ss_hot_low | 401.87 | 401.87 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 2.696 | mV | ss_hot_low | 2.696 | 2.696 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.17508 | % | ss_hot_low | 0.17508 | 0.17508 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.17508 | % | ss_hot_low | 0.17508 | 0.17508 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 43.382 | dB | ss_hot_low cload=0 vdd=3.0 | 43.382 | 43.428 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.033414 | % | ss_hot_low cload=0 | 0.028632 | 0.033414 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.0015003 | % | ss_hot_low cload=0 | 0.0015003 | 0.0015003 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 43.439 | nA | ss_hot_low | 43.439 | 43.439 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 88.203 | mV | ss_hot_low cload=0 | 43.863 | 88.203 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 290.88 | mV | ss_hot_low cload=0 | 234.88 | 290.88 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.37662 | % | ss_hot_low cload=0 | 0.085738 | 0.37662 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0084917 | % | ss_hot_low cload=0 rload=120 | 0.0084314 | 0.0084917 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 649.87 | uA | ss_hot_low | 649.87 | 649.87 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.995 | deg | ss_hot_low cload=1e-10 iload=0.0002 | 90.995 | 125.34 | met on the schematic |
-| Peak-to-peak output at no load and on the 10 mA plateau after the step, at -40 C and 3.0 V; the first cut's limit cycle swung 300 to 420 mV here, a settled output moves by well under 0.1 mV | at most 1 | 0.032975 | mV | ss_hot_low temp=-40 vdd=3.0 | 0.032975 | 0.032975 | met on the schematic |
-| The locked load_step_undershoot (1 uA to 10 mA in 1 us, 100 pF) at ss, wcs passives, 85 C, 1.5 V | at most 400 | 403.52 | mV | ss_hot_low temp=85 | 403.52 | 403.52 | missed on the schematic |
-| load_release_overshoot at ss, wcs passives, -40 C, 3.0 V | at most 400 | 262.66 | mV | ss_hot_low cload=0 temp=-40 vdd=3.0 | 195.51 | 262.66 | met on the schematic |
-| load_release_settling at ss, wcs passives, -40 C, 3.0 V | at most 1 | 0.23367 | % | ss_hot_low cload=0 temp=-40 vdd=3.0 | 0.22663 | 0.23367 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 120.15 | mV | ss_hot_low cload=0 | 66.724 | 120.15 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 291.43 | mV | ss_hot_low cload=0 | 224.55 | 291.43 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.59585 | % | ss_hot_low cload=1e-10 | 0.025282 | 0.59585 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0065588 | % | ss_hot_low cload=0 rload=120 | 0.0064916 | 0.0065588 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 679.73 | uA | ss_hot_low | 679.73 | 679.73 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.745 | deg | ss_hot_low cload=1e-10 iload=0.0002 | 90.745 | 124.97 | met on the schematic |
+
+Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/ss_hot_low/spec
 
 ## ss_cold_high (ss, 3.0 V, -40 C, res wcs, cap wcs)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 0.94925 | uA | ss_cold_high | 0.94925 | 0.94925 | met on the schematic |
-| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 10.7 | uA | ss_cold_high | 10.7 | 10.7 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 85.807 | deg | ss_cold_high cload=1e-10 iload=0.01 | 85.807 | 91.287 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 348.62 | mV | ss_cold_high | 348.62 | 348.62 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.039978 | % | ss_cold_high | 0.039978 | 0.039978 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 348.62 | mV | ss_cold_high | 348.62 | 348.62 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.214 | mV | ss_cold_high | 1.214 | 1.214 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.052583 | % | ss_cold_high | 0.052583 | 0.052583 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.052583 | % | ss_cold_high | 0.052583 | 0.052583 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 48.875 | dB | ss_cold_high cload=1e-10 vdd=3.0 | 48.875 | 50.336 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.0062761 | % | ss_cold_high cload=1e-10 | 0.0061892 | 0.0062761 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.0062502 | % | ss_cold_high cload=1e-10 | 0.0061669 | 0.0062502 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 0.94712 | uA | ss_cold_high | 0.94712 | 0.94712 | met on the schematic |
+| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 6.46 | uA | ss_cold_high | 6.46 | 6.46 | met on the schematic (stretch) |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 83.651 | deg | ss_cold_high cload=1e-10 iload=0.01 | 83.651 | 90.961 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 343.86 | mV | ss_cold_high | 343.86 | 343.86 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.04532 | % | ss_cold_high | 0.04532 | 0.04532 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 343.86 | mV | ss_cold_high | 343.86 | 343.86 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.465 | mV | ss_cold_high | 1.465 | 1.465 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.067333 | % | ss_cold_high | 0.067333 | 0.067333 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.067333 | % | ss_cold_high | 0.067333 | 0.067333 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 48.101 | dB | ss_cold_high cload=0 vdd=3.0 | 48.101 | 49.798 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.032883 | % | ss_cold_high cload=1e-10 | 0.026735 | 0.032883 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 1.3432 | % | ss_cold_high cload=0 | 0.16851 | 1.3432 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 21.632 | nA | ss_cold_high | 21.632 | 21.632 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 167.03 | mV | ss_cold_high cload=1e-10 | 162.75 | 167.03 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 262.66 | mV | ss_cold_high cload=0 | 195.51 | 262.66 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.23367 | % | ss_cold_high cload=0 | 0.22663 | 0.23367 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0098205 | % | ss_cold_high cload=0 rload=120 | 0.0094317 | 0.0098205 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 451.56 | uA | ss_cold_high | 451.56 | 451.56 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 91.228 | deg | ss_cold_high cload=1e-10 iload=0.0002 | 91.228 | 121.41 | met on the schematic |
-| Peak-to-peak output at no load and on the 10 mA plateau after the step, at -40 C and 3.0 V; the first cut's limit cycle swung 300 to 420 mV here, a settled output moves by well under 0.1 mV | at most 1 | 0.032975 | mV | ss_cold_high temp=-40 vdd=3.0 | 0.032975 | 0.032975 | met on the schematic |
-| The locked load_step_undershoot (1 uA to 10 mA in 1 us, 100 pF) at ss, wcs passives, 85 C, 1.5 V | at most 400 | 393.89 | mV | ss_cold_high temp=85 | 393.89 | 393.89 | met on the schematic |
-| load_release_overshoot at ss, wcs passives, -40 C, 3.0 V | at most 400 | 262.66 | mV | ss_cold_high cload=0 temp=-40 vdd=3.0 | 195.51 | 262.66 | met on the schematic |
-| load_release_settling at ss, wcs passives, -40 C, 3.0 V | at most 1 | 0.23367 | % | ss_cold_high cload=0 temp=-40 vdd=3.0 | 0.22663 | 0.23367 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 169.26 | mV | ss_cold_high cload=0 | 167.77 | 169.26 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 275.25 | mV | ss_cold_high cload=0 | 210.28 | 275.25 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.91948 | % | ss_cold_high cload=1e-10 | 0.23289 | 0.91948 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.010464 | % | ss_cold_high cload=1e-10 rload=120 | 0.0104 | 0.010464 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 509.34 | uA | ss_cold_high | 509.34 | 509.34 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.983 | deg | ss_cold_high cload=1e-10 iload=0.0002 | 90.983 | 118.15 | met on the schematic |
+
+Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/ss_cold_high/spec
 
 ## ff_cold_high (ff, 3.0 V, -40 C, res bcs, cap bcs)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.6135 | uA | ff_cold_high | 1.6135 | 1.6135 | met on the schematic |
-| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 13.79 | uA | ff_cold_high | 13.79 | 13.79 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.615 | deg | ff_cold_high cload=1e-10 iload=1e-06 | 86.615 | 90.546 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 480.25 | mV | ff_cold_high | 480.25 | 480.25 | missed on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.058582 | % | ff_cold_high | 0.058582 | 0.058582 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 480.25 | mV | ff_cold_high | 480.25 | 480.25 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 0.713 | mV | ff_cold_high | 0.713 | 0.713 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.051083 | % | ff_cold_high | 0.051083 | 0.051083 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.051083 | % | ff_cold_high | 0.051083 | 0.051083 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 |  | dB |  |  |  | not measured |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.0049217 | % | ff_cold_high cload=1e-10 | 0.0048712 | 0.0049217 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 4.3972 | % | ff_cold_high cload=0 | 2.4022 | 4.3972 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.6038 | uA | ff_cold_high | 1.6038 | 1.6038 | met on the schematic |
+| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 7.83 | uA | ff_cold_high | 7.83 | 7.83 | met on the schematic (stretch) |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 85.982 | deg | ff_cold_high cload=1e-10 iload=1e-06 | 85.982 | 90.277 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 311.76 | mV | ff_cold_high | 311.76 | 311.76 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.06266 | % | ff_cold_high | 0.06266 | 0.06266 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 311.76 | mV | ff_cold_high | 311.76 | 311.76 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 0.83 | mV | ff_cold_high | 0.83 | 0.83 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.055083 | % | ff_cold_high | 0.055083 | 0.055083 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.055083 | % | ff_cold_high | 0.055083 | 0.055083 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 48.872 | dB | ff_cold_high cload=1e-10 vdd=3.0 | 48.872 | 49.075 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.0087542 | % | ff_cold_high cload=1e-10 | 0.0087149 | 0.0087542 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 3.0908 | % | ff_cold_high cload=0 | 0.88908 | 3.0908 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 38.39 | nA | ff_cold_high | 38.39 | 38.39 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 363.16 | mV | ff_cold_high cload=1e-10 | 106.92 | 363.16 | missed on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 277.5 | mV | ff_cold_high cload=1e-10 | 274.86 | 277.5 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.2829 | % | ff_cold_high cload=0 | 0.15833 | 0.2829 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00021846 | % | ff_cold_high cload=1e-10 rload=120 | 0.00020928 | 0.00021846 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 530.01 | uA | ff_cold_high | 530.01 | 530.01 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.372 | deg | ff_cold_high cload=1e-10 iload=0.0002 | 90.372 | 123.58 | met on the schematic |
-| Peak-to-peak output at no load and on the 10 mA plateau after the step, at -40 C and 3.0 V; the first cut's limit cycle swung 300 to 420 mV here, a settled output moves by well under 0.1 mV | at most 1 |  | mV |  |  |  | not measured |
-| The locked load_step_undershoot (1 uA to 10 mA in 1 us, 100 pF) at ss, wcs passives, 85 C, 1.5 V | at most 400 | 356.82 | mV | ff_cold_high temp=85 | 356.82 | 356.82 | met on the schematic |
-| load_release_overshoot at ss, wcs passives, -40 C, 3.0 V | at most 400 | 277.5 | mV | ff_cold_high cload=1e-10 temp=-40 vdd=3.0 | 274.86 | 277.5 | met on the schematic |
-| load_release_settling at ss, wcs passives, -40 C, 3.0 V | at most 1 | 0.2829 | % | ff_cold_high cload=0 temp=-40 vdd=3.0 | 0.15833 | 0.2829 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 161.01 | mV | ff_cold_high cload=0 | 100.74 | 161.01 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 251.53 | mV | ff_cold_high cload=0 | 224.16 | 251.53 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.2913 | % | ff_cold_high cload=1e-10 | 0.11117 | 0.2913 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00058197 | % | ff_cold_high cload=1e-10 rload=120 | 0.00055319 | 0.00058197 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 545.99 | uA | ff_cold_high | 545.99 | 545.99 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 |  | deg |  |  |  | not measured |
+
+Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/ff_cold_high/spec
 
 Runs that gave no figure:
 
-- `psr ff_cold_high cload=0 vdd=1.8: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 10 more; see build/crossings/ff_cold_high/spec/psr/ff_cold_high_cload_0_vdd_1.8/run.log`
-- `row psr, not measured: 1 of 4 runs gave no value: at ff_cold_high cload=0 vdd=1.8, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 10 more; see build/crossings/ff_cold_high/spec/psr/ff_cold_high_cload_0_vdd_1.8/run.log`
+- `loop ff_cold_high cload=1e-10 iload=0.003: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/crossings/ff_cold_high/spec/loop/ff_cold_high_cload_1e-10_iload_0.003/run.log`
+- `row phase_margin_transition, not measured: 1 of 8 runs gave no value: at ff_cold_high cload=1e-10 iload=0.003, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/crossings/ff_cold_high/spec/loop/ff_cold_high_cload_1e-10_iload_0.003/run.log`
 
 ## ff_hot_low (ff, 1.5 V, 85 C, res bcs, cap bcs)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 2.7264 | uA | ff_hot_low | 2.7264 | 2.7264 | met on the schematic |
-| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 20.99 | uA | ff_hot_low | 20.99 | 20.99 | missed on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 77.241 | deg | ff_hot_low cload=1e-10 iload=1e-06 | 77.241 | 96.319 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 364.26 | mV | ff_hot_low | 364.26 | 364.26 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.48353 | % | ff_hot_low | 0.48353 | 0.48353 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 364.26 | mV | ff_hot_low | 364.26 | 364.26 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.406 | mV | ff_hot_low | 1.406 | 1.406 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.072417 | % | ff_hot_low | 0.072417 | 0.072417 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.072417 | % | ff_hot_low | 0.072417 | 0.072417 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 46.457 | dB | ff_hot_low cload=0 vdd=1.8 | 46.457 | 46.658 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.00038135 | % | ff_hot_low cload=0 | 0.00024246 | 0.00038135 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0 | % | ff_hot_low cload=0 | 0 | 0 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 2.7125 | uA | ff_hot_low | 2.7125 | 2.7125 | met on the schematic |
+| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 13.76 | uA | ff_hot_low | 13.76 | 13.76 | met on the schematic (stretch) |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 75.716 | deg | ff_hot_low cload=1e-10 iload=1e-06 | 75.716 | 94.8 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 358.1 | mV | ff_hot_low | 358.1 | 358.1 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.58921 | % | ff_hot_low | 0.58921 | 0.58921 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 358.1 | mV | ff_hot_low | 358.1 | 358.1 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.403 | mV | ff_hot_low | 1.403 | 1.403 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.0765 | % | ff_hot_low | 0.0765 | 0.0765 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.0765 | % | ff_hot_low | 0.0765 | 0.0765 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 46.111 | dB | ff_hot_low cload=0 vdd=1.8 | 46.111 | 46.623 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.0041864 | % | ff_hot_low cload=0 | 0.0038851 | 0.0041864 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 8.3387e-05 | % | ff_hot_low cload=0 | 8.3387e-05 | 8.3387e-05 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 77.103 | nA | ff_hot_low | 77.103 | 77.103 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 69.337 | mV | ff_hot_low cload=0 | 16.413 | 69.337 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 291.11 | mV | ff_hot_low cload=0 | 254.02 | 291.11 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.10665 | % | ff_hot_low cload=0 | 0.070312 | 0.10665 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00058592 | % | ff_hot_low cload=0 rload=120 | 0.00058168 | 0.00058592 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 680.72 | uA | ff_hot_low | 680.72 | 680.72 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 89.767 | deg | ff_hot_low cload=1e-10 iload=0.0005 | 89.767 | 138.21 | met on the schematic |
-| Peak-to-peak output at no load and on the 10 mA plateau after the step, at -40 C and 3.0 V; the first cut's limit cycle swung 300 to 420 mV here, a settled output moves by well under 0.1 mV | at most 1 |  | mV |  |  |  | not measured |
-| The locked load_step_undershoot (1 uA to 10 mA in 1 us, 100 pF) at ss, wcs passives, 85 C, 1.5 V | at most 400 | 364.26 | mV | ff_hot_low temp=85 | 364.26 | 364.26 | met on the schematic |
-| load_release_overshoot at ss, wcs passives, -40 C, 3.0 V | at most 400 | 277.5 | mV | ff_hot_low cload=1e-10 temp=-40 vdd=3.0 | 274.86 | 277.5 | met on the schematic |
-| load_release_settling at ss, wcs passives, -40 C, 3.0 V | at most 1 | 0.2829 | % | ff_hot_low cload=0 temp=-40 vdd=3.0 | 0.15833 | 0.2829 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 117.59 | mV | ff_hot_low cload=0 | 16.569 | 117.59 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 292.13 | mV | ff_hot_low cload=0 | 254.07 | 292.13 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.19813 | % | ff_hot_low cload=0 | 0.13953 | 0.19813 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00054072 | % | ff_hot_low cload=0 rload=120 | 0.00053146 | 0.00054072 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 689.89 | uA | ff_hot_low | 689.89 | 689.89 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 89.507 | deg | ff_hot_low cload=1e-10 iload=0.0005 | 89.507 | 142.52 | met on the schematic |
+
+Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/ff_hot_low/spec
 
 ## sf (sf, 1.8 V, 27 C, res typ, cap typ)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 |  | uA |  |  |  | not measured |
-| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 |  | uA |  |  |  | not measured (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 87.404 | deg | sf cload=1e-10 iload=1e-06 | 87.404 | 99.564 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 363.32 | mV | sf | 363.32 | 363.32 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.11757 | % | sf | 0.11757 | 0.11757 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 363.32 | mV | sf | 363.32 | 363.32 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.556 | mV | sf | 1.556 | 1.556 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.11075 | % | sf | 0.11075 | 0.11075 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.11075 | % | sf | 0.11075 | 0.11075 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 46.483 | dB | sf cload=0 vdd=1.8 | 46.483 | 46.515 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.0091955 | % | sf cload=0 | 0.0084404 | 0.0091955 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.00050003 | % | sf cload=0 | 0.00050003 | 0.00050003 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.5688 | uA | sf | 1.5688 | 1.5688 | met on the schematic |
+| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 8.63 | uA | sf | 8.63 | 8.63 | met on the schematic (stretch) |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.795 | deg | sf cload=1e-10 iload=1e-06 | 86.795 | 97.933 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 357.07 | mV | sf | 357.07 | 357.07 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.11803 | % | sf | 0.11803 | 0.11803 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 357.07 | mV | sf | 357.07 | 357.07 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.622 | mV | sf | 1.622 | 1.622 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.10892 | % | sf | 0.10892 | 0.10892 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.10892 | % | sf | 0.10892 | 0.10892 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 45.614 | dB | sf cload=0 vdd=3.0 | 45.614 | 45.646 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.011279 | % | sf cload=0 | 0.0097597 | 0.011279 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.00091676 | % | sf cload=0 | 0.00091676 | 0.00091676 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 40.56 | nA | sf | 40.56 | 40.56 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 122.95 | mV | sf cload=0 | 75.955 | 122.95 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 299.7 | mV | sf cload=0 | 212.62 | 299.7 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.29265 | % | sf cload=0 | 0.15903 | 0.29265 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0019954 | % | sf cload=0 rload=120 | 0.0019673 | 0.0019954 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 614.48 | uA | sf | 614.48 | 614.48 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.766 | deg | sf cload=1e-10 iload=0.0002 | 90.766 | 124.4 | met on the schematic |
-| Peak-to-peak output at no load and on the 10 mA plateau after the step, at -40 C and 3.0 V; the first cut's limit cycle swung 300 to 420 mV here, a settled output moves by well under 0.1 mV | at most 1 |  | mV |  |  |  | not measured |
-| The locked load_step_undershoot (1 uA to 10 mA in 1 us, 100 pF) at ss, wcs passives, 85 C, 1.5 V | at most 400 | 386.33 | mV | sf temp=85 | 386.33 | 386.33 | met on the schematic |
-| load_release_overshoot at ss, wcs passives, -40 C, 3.0 V | at most 400 | 267.03 | mV | sf cload=0 temp=-40 vdd=3.0 | 206.69 | 267.03 | met on the schematic |
-| load_release_settling at ss, wcs passives, -40 C, 3.0 V | at most 1 | 0.30972 | % | sf cload=1e-10 temp=-40 vdd=3.0 | 0.1158 | 0.30972 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 186.84 | mV | sf cload=0 | 94.253 | 186.84 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 309.41 | mV | sf cload=0 | 235.91 | 309.41 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.43623 | % | sf cload=1e-10 | 0.10919 | 0.43623 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0011446 | % | sf cload=0 rload=120 | 0.0011032 | 0.0011446 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 634.47 | uA | sf | 634.47 | 634.47 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.514 | deg | sf cload=1e-10 iload=0.0002 | 90.514 | 125.26 | met on the schematic |
 
-Runs that gave no figure:
-
-- `quiescent sf: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.56781e-05, timestep = 2.5e-20: trouble with node "vin", tran simulation(s) aborted; see build/crossings/sf/spec/quiescent/sf/run.log`
-- `row quiescent_current, not measured: 1 of 1 runs gave no value: at sf, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.56781e-05, timestep = 2.5e-20: trouble with node "vin", tran simulation(s) aborted; see build/crossings/sf/spec/quiescent/sf/run.log`
-- `row ground_current, not measured: 1 of 1 runs gave no value: at sf, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.56781e-05, timestep = 2.5e-20: trouble with node "vin", tran simulation(s) aborted; see build/crossings/sf/spec/quiescent/sf/run.log`
+Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/sf/spec
 
 ## fs (fs, 1.8 V, 27 C, res typ, cap typ)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.5688 | uA | fs | 1.5688 | 1.5688 | met on the schematic |
-| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 13.96 | uA | fs | 13.96 | 13.96 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 87.464 | deg | fs cload=1e-10 iload=1e-06 | 87.464 | 98.109 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 358.72 | mV | fs | 358.72 | 358.72 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.11713 | % | fs | 0.11713 | 0.11713 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 358.72 | mV | fs | 358.72 | 358.72 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.539 | mV | fs | 1.539 | 1.539 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.10808 | % | fs | 0.10808 | 0.10808 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.10808 | % | fs | 0.10808 | 0.10808 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 46.927 | dB | fs cload=0 vdd=3.0 | 46.927 | 47.022 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 |  | % |  |  |  | not measured |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 |  | % |  |  |  | not measured |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.5636 | uA | fs | 1.5636 | 1.5636 | met on the schematic |
+| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 8.94 | uA | fs | 8.94 | 8.94 | met on the schematic (stretch) |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.802 | deg | fs cload=1e-10 iload=1e-06 | 86.802 | 96.162 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 354.48 | mV | fs | 354.48 | 354.48 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.11921 | % | fs | 0.11921 | 0.11921 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 354.48 | mV | fs | 354.48 | 354.48 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.698 | mV | fs | 1.698 | 1.698 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.11258 | % | fs | 0.11258 | 0.11258 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.11258 | % | fs | 0.11258 | 0.11258 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 45.987 | dB | fs cload=0 vdd=3.0 | 45.987 | 46.161 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.01387 | % | fs cload=0 | 0.011912 | 0.01387 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.0010835 | % | fs cload=0 | 0.0010001 | 0.0010835 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 40.383 | nA | fs | 40.383 | 40.383 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 143.15 | mV | fs cload=0 | 71.573 | 143.15 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 293.87 | mV | fs cload=0 | 205.53 | 293.87 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.40628 | % | fs cload=0 | 0.1505 | 0.40628 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0023398 | % | fs cload=0 rload=120 | 0.0023086 | 0.0023398 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 607.28 | uA | fs | 607.28 | 607.28 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.698 | deg | fs cload=1e-10 iload=0.0002 | 90.698 | 121.55 | met on the schematic |
-| Peak-to-peak output at no load and on the 10 mA plateau after the step, at -40 C and 3.0 V; the first cut's limit cycle swung 300 to 420 mV here, a settled output moves by well under 0.1 mV | at most 1 |  | mV |  |  |  | not measured |
-| The locked load_step_undershoot (1 uA to 10 mA in 1 us, 100 pF) at ss, wcs passives, 85 C, 1.5 V | at most 400 | 380.51 | mV | fs temp=85 | 380.51 | 380.51 | met on the schematic |
-| load_release_overshoot at ss, wcs passives, -40 C, 3.0 V | at most 400 | 259.44 | mV | fs cload=0 temp=-40 vdd=3.0 | 206.43 | 259.44 | met on the schematic |
-| load_release_settling at ss, wcs passives, -40 C, 3.0 V | at most 1 | 0.32364 | % | fs cload=1e-10 temp=-40 vdd=3.0 | 0.18972 | 0.32364 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 193.48 | mV | fs cload=0 | 79.842 | 193.48 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 291.73 | mV | fs cload=0 | 198.19 | 291.73 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.43328 | % | fs cload=1e-10 | 0.14422 | 0.43328 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0013866 | % | fs cload=0 rload=120 | 0.0013681 | 0.0013866 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 640.39 | uA | fs | 640.39 | 640.39 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.434 | deg | fs cload=1e-10 iload=0.0002 | 90.434 | 121.13 | met on the schematic |
 
-Runs that gave no figure:
-
-- `startup fs cload=0: ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48356e-05, timestep = 2.5e-20: trouble with node "vin", tran simulation(s) aborted; see build/crossings/fs/spec/startup/fs_cload_0/run.log`
-- `row startup_settling, not measured: 1 of 2 runs gave no value: at fs cload=0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48356e-05, timestep = 2.5e-20: trouble with node "vin", tran simulation(s) aborted; see build/crossings/fs/spec/startup/fs_cload_0/run.log`
-- `row startup_overshoot, not measured: 1 of 2 runs gave no value: at fs cload=0, ngspice: doAnalyses: TRAN:  Timestep too small; time = 1.48356e-05, timestep = 2.5e-20: trouble with node "vin", tran simulation(s) aborted; see build/crossings/fs/spec/startup/fs_cload_0/run.log`
+Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/fs/spec
 
 ## tt_rwcs_cbcs (tt, 1.8 V, 27 C, res wcs, cap bcs)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.2403 | uA | tt_rwcs_cbcs | 1.2403 | 1.2403 | met on the schematic |
-| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 11.58 | uA | tt_rwcs_cbcs | 11.58 | 11.58 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 87.059 | deg | tt_rwcs_cbcs cload=1e-10 iload=1e-06 | 87.059 | 93.02 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 386.39 | mV | tt_rwcs_cbcs | 386.39 | 386.39 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.099456 | % | tt_rwcs_cbcs | 0.099456 | 0.099456 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 386.39 | mV | tt_rwcs_cbcs | 386.39 | 386.39 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.64 | mV | tt_rwcs_cbcs | 1.64 | 1.64 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.10608 | % | tt_rwcs_cbcs | 0.10608 | 0.10608 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.10608 | % | tt_rwcs_cbcs | 0.10608 | 0.10608 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 47.228 | dB | tt_rwcs_cbcs cload=0 vdd=3.0 | 47.228 | 47.526 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.015617 | % | tt_rwcs_cbcs cload=0 | 0.013952 | 0.015617 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.00066672 | % | tt_rwcs_cbcs cload=0 | 0.00066672 | 0.00066672 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.2368 | uA | tt_rwcs_cbcs | 1.2368 | 1.2368 | met on the schematic |
+| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 7.53 | uA | tt_rwcs_cbcs | 7.53 | 7.53 | met on the schematic (stretch) |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.395 | deg | tt_rwcs_cbcs cload=1e-10 iload=1e-06 | 86.395 | 90.715 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 409.71 | mV | tt_rwcs_cbcs | 409.71 | 409.71 | missed on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.10434 | % | tt_rwcs_cbcs | 0.10434 | 0.10434 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 409.71 | mV | tt_rwcs_cbcs | 409.71 | 409.71 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.874 | mV | tt_rwcs_cbcs | 1.874 | 1.874 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.11742 | % | tt_rwcs_cbcs | 0.11742 | 0.11742 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.11742 | % | tt_rwcs_cbcs | 0.11742 | 0.11742 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 46.172 | dB | tt_rwcs_cbcs cload=0 vdd=3.0 | 46.172 | 46.548 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.024566 | % | tt_rwcs_cbcs cload=0 | 0.021178 | 0.024566 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.0012502 | % | tt_rwcs_cbcs cload=0 | 0.0012502 | 0.0012502 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 31.583 | nA | tt_rwcs_cbcs | 31.583 | 31.583 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 116.01 | mV | tt_rwcs_cbcs cload=0 | 59.652 | 116.01 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 315.08 | mV | tt_rwcs_cbcs cload=0 | 226.8 | 315.08 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.24032 | % | tt_rwcs_cbcs cload=1e-10 | 0.013201 | 0.24032 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0043931 | % | tt_rwcs_cbcs cload=0 rload=120 | 0.0043266 | 0.0043931 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 460.61 | uA | tt_rwcs_cbcs | 460.61 | 460.61 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.434 | deg | tt_rwcs_cbcs cload=1e-10 iload=0.0002 | 90.434 | 117.3 | met on the schematic |
-| Peak-to-peak output at no load and on the 10 mA plateau after the step, at -40 C and 3.0 V; the first cut's limit cycle swung 300 to 420 mV here, a settled output moves by well under 0.1 mV | at most 1 |  | mV |  |  |  | not measured |
-| The locked load_step_undershoot (1 uA to 10 mA in 1 us, 100 pF) at ss, wcs passives, 85 C, 1.5 V | at most 400 | 411.57 | mV | tt_rwcs_cbcs temp=85 | 411.57 | 411.57 | missed on the schematic |
-| load_release_overshoot at ss, wcs passives, -40 C, 3.0 V | at most 400 | 280.21 | mV | tt_rwcs_cbcs cload=0 temp=-40 vdd=3.0 | 219.98 | 280.21 | met on the schematic |
-| load_release_settling at ss, wcs passives, -40 C, 3.0 V | at most 1 | 0.41505 | % | tt_rwcs_cbcs cload=1e-10 temp=-40 vdd=3.0 | 0.28175 | 0.41505 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 176.87 | mV | tt_rwcs_cbcs cload=0 | 146.41 | 176.87 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 318.18 | mV | tt_rwcs_cbcs cload=0 | 224.37 | 318.18 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.58235 | % | tt_rwcs_cbcs cload=1e-10 | 0.20315 | 0.58235 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0031769 | % | tt_rwcs_cbcs cload=0 rload=120 | 0.0031277 | 0.0031769 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 491.7 | uA | tt_rwcs_cbcs | 491.7 | 491.7 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.161 | deg | tt_rwcs_cbcs cload=1e-10 iload=0.0002 | 90.161 | 116.83 | met on the schematic |
+
+Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/tt_rwcs_cbcs/spec
 
 ## tt_rbcs_cwcs (tt, 1.8 V, 27 C, res bcs, cap wcs)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 2.1432 | uA | tt_rbcs_cwcs | 2.1432 | 2.1432 | met on the schematic |
-| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 18.01 | uA | tt_rbcs_cwcs | 18.01 | 18.01 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 87.574 | deg | tt_rbcs_cwcs cload=1e-10 iload=1e-06 | 87.574 | 103.44 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 354.55 | mV | tt_rbcs_cwcs | 354.55 | 354.55 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.14141 | % | tt_rbcs_cwcs | 0.14141 | 0.14141 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 354.55 | mV | tt_rbcs_cwcs | 354.55 | 354.55 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.188 | mV | tt_rbcs_cwcs | 1.188 | 1.188 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.088583 | % | tt_rbcs_cwcs | 0.088583 | 0.088583 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.088583 | % | tt_rbcs_cwcs | 0.088583 | 0.088583 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 46.217 | dB | tt_rbcs_cwcs cload=0 vdd=1.8 | 46.217 | 46.433 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.0059838 | % | tt_rbcs_cwcs cload=0 | 0.005711 | 0.0059838 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.00041668 | % | tt_rbcs_cwcs cload=0 | 0.00041668 | 0.00041668 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 2.1351 | uA | tt_rbcs_cwcs | 2.1351 | 2.1351 | met on the schematic |
+| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 11.01 | uA | tt_rbcs_cwcs | 11.01 | 11.01 | met on the schematic (stretch) |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.934 | deg | tt_rbcs_cwcs cload=1e-10 iload=1e-06 | 86.934 | 102.2 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 326.54 | mV | tt_rbcs_cwcs | 326.54 | 326.54 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.14009 | % | tt_rbcs_cwcs | 0.14009 | 0.14009 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 326.54 | mV | tt_rbcs_cwcs | 326.54 | 326.54 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.211 | mV | tt_rbcs_cwcs | 1.211 | 1.211 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.084 | % | tt_rbcs_cwcs | 0.084 | 0.084 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.084 | % | tt_rbcs_cwcs | 0.084 | 0.084 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 45.522 | dB | tt_rbcs_cwcs cload=0 vdd=1.8 | 45.522 | 45.666 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.010653 | % | tt_rbcs_cwcs cload=0 | 0.010032 | 0.010653 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.00066672 | % | tt_rbcs_cwcs cload=0 | 0.00066672 | 0.00066672 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 56.156 | nA | tt_rbcs_cwcs | 56.156 | 56.156 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 196.78 | mV | tt_rbcs_cwcs cload=1e-10 | 151.75 | 196.78 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 280.61 | mV | tt_rbcs_cwcs cload=0 | 167.14 | 280.61 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.091993 | % | tt_rbcs_cwcs cload=0 | 0.049728 | 0.091993 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00031338 | % | tt_rbcs_cwcs cload=0 rload=120 | 0.00030401 | 0.00031338 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 840.84 | uA | tt_rbcs_cwcs | 840.84 | 840.84 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 91.049 | deg | tt_rbcs_cwcs cload=1e-10 iload=0.0005 | 91.049 | 139.76 | met on the schematic |
-| Peak-to-peak output at no load and on the 10 mA plateau after the step, at -40 C and 3.0 V; the first cut's limit cycle swung 300 to 420 mV here, a settled output moves by well under 0.1 mV | at most 1 |  | mV |  |  |  | not measured |
-| The locked load_step_undershoot (1 uA to 10 mA in 1 us, 100 pF) at ss, wcs passives, 85 C, 1.5 V | at most 400 | 381.99 | mV | tt_rbcs_cwcs temp=85 | 381.99 | 381.99 | met on the schematic |
-| load_release_overshoot at ss, wcs passives, -40 C, 3.0 V | at most 400 | 278.51 | mV | tt_rbcs_cwcs cload=0 temp=-40 vdd=3.0 | 278.45 | 278.51 | met on the schematic |
-| load_release_settling at ss, wcs passives, -40 C, 3.0 V | at most 1 | 0.3968 | % | tt_rbcs_cwcs cload=0 temp=-40 vdd=3.0 | 0.16319 | 0.3968 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 199.94 | mV | tt_rbcs_cwcs cload=0 | 88.96 | 199.94 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 278.79 | mV | tt_rbcs_cwcs cload=0 | 185.62 | 278.79 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.19395 | % | tt_rbcs_cwcs cload=1e-10 | 0.032234 | 0.19395 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00059845 | % | tt_rbcs_cwcs cload=1e-10 rload=120 | 0.0005869 | 0.00059845 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 857.95 | uA | tt_rbcs_cwcs | 857.95 | 857.95 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.813 | deg | tt_rbcs_cwcs cload=1e-10 iload=0.0005 | 90.813 | 135.41 | met on the schematic |
+
+Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/tt_rbcs_cwcs/spec
 
