@@ -378,7 +378,14 @@ before it settles by 15 us. No row read it, since startup_overshoot is taken
 at 1 uA: startup_loaded_overshoot (every corner) and
 startup_loaded_overshoot_cold_high (ss and ff at -40 C, 3.0 V) now do, the
 latter open. The same runs gave 5.4 % at sf and 6.5 % at tt with res wcs and
-cap bcs (100 pF), crossings with no corner of their own. Not yet worked on.
+cap bcs (100 pF), crossings with no corner of their own. Not yet worked on;
+a rerun of the ss, -40 C, 3.0 V deck with every node written shows the
+sequence: the main pass latch lets go on sat at 8.6 us while fb is still near
+0.05 V, vo2 falls from 2.5 to 1.45 V within about 0.1 us and vout jumps to
+0.8 V, and the loop then rings with vo1 swinging between 1.6 and 2.7 V until
+about 14 us; vout's spikes at 12 and 13.3 us (1.42 and 1.66 V) come with
+dips of vo1 and pulses on sat. The bias is still rising until VIN stops at
+10 us.
 
 **A crossing that ngspice could not solve.** At ff, -40 C, 3.0 V the loop
 bench at 3 mA and 100 pF stopped in its transient operating point with a
