@@ -22,28 +22,21 @@ def describe(corner):
 
 
 def moved_rows():
-    """Return the about texts of the rows whose own conditions set the temperature.
+    """Return the rows of signoff/ldo.toml whose own conditions set the temperature.
 
     Those rows (kept from earlier crossings) run at another crossing than the
-    one named, so they are left out of that crossing's table.
+    one named, so they are left out of that crossing's record.
     """
     with open(ROOT / "signoff" / "ldo.toml", "rb") as handle:
         config = tomllib.load(handle)
-    return {row["about"] for row in config.get("spec", []) if "temp" in row.get("at", {})}
+    return [row for row in config.get("spec", []) if "temp" in row.get("at", {})]
 
 
-def moved_names():
-    """Return the names of the rows of moved_rows."""
-    with open(ROOT / "signoff" / "ldo.toml", "rb") as handle:
-        config = tomllib.load(handle)
-    return {row["name"] for row in config.get("spec", []) if "temp" in row.get("at", {})}
-
-
-def keep(line, moved):
+def keep(line, abouts):
     """Return whether a line of signoff's table belongs to the crossing."""
     if not line.startswith("| ") or line.startswith("| Row |"):
         return True
-    return line[2:].split(" | ", 1)[0] not in moved
+    return line[2:].split(" | ", 1)[0] not in abouts
 
 
 def refusals(log):
@@ -70,6 +63,9 @@ def main():
         "schematics, and ldo_core was its extraction.",
         "",
     ]
+    moved = moved_rows()
+    abouts = {row["about"] for row in moved}
+    names = {row["name"] for row in moved}
     for corner in corners():
         name = corner["name"]
         table = folder / name / "spec" / "table.md"
@@ -78,14 +74,13 @@ def main():
         if not table.exists() or not log.exists():
             raise SystemExit(f"crossing {name}: no run in {folder}")
         lines += [f"## {name} ({describe(corner)})", ""]
-        moved = moved_rows()
-        lines += [line for line in table.read_text().rstrip().splitlines() if keep(line, moved)]
+        lines += [line for line in table.read_text().rstrip().splitlines() if keep(line, abouts)]
         tail = [line for line in log.read_text(errors="replace").splitlines() if line.startswith("Not a sign-off.")]
         if not tail:
             raise SystemExit(f"crossing {name}: {log} has no closing line from signoff sim")
         lines += ["", tail[-1]]
         missing = [line for line in refusals(log.read_text(errors="replace"))
-                   if not any(f"row {row}," in line for row in moved_names())]
+                   if not any(f"row {name}," in line for name in names)]
         if missing:
             lines += ["", "Runs that gave no figure:", ""]
             lines += [f"- `{line}`" for line in missing]

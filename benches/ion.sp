@@ -50,8 +50,8 @@ end
 * Below a tenth of the load in the main pass the regulator may still be in
 * its two-stage mode, and the sub pass share would not be I_ON.
 * The share settles with a time constant near 11 us at slow_cold under
-* mismatch (a 250 us run of one sample: 641, 553, 517, 504, 500 and 498 uA
-* in the 10 us windows from 60 us on), so it is read in three 10 us windows
+* mismatch (a 250 us run of one sample, before stage2's pull-down boost was
+* removed: 641, 553, 517, 504, 500 and 498 uA in the 10 us windows from 60 us), so it is read in three 10 us windows
 * from 60 to 90 us. When the last two differ by less than 0.5 % the last is
 * taken. Otherwise the three must step the same way with each step at most
 * 0.7 times the one before, as an exponential tail does, and the settled

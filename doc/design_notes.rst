@@ -315,7 +315,8 @@ made the 100 pF step at ff, -40 C, 3.0 V ring to 785 mV of undershoot and
 slow_cold and fast_hot at 0 and 100 pF; ff and ss at -40 C, 3.0 V; ss at
 85 C, 1.5 V; copies of the extracted netlist) gave at 100 pF an undershoot
 of 363, 360 and 360 mV at tt, slow_cold and fast_hot (364 and 361 mV at tt
-and slow_cold in the last run with the boost), 410.1 mV at ss, 85 C, 1.5 V
+and slow_cold in an earlier signoff run with the boost, whose folder was not
+kept), 410.1 mV at ss, 85 C, 1.5 V
 (410.8), 318.6 mV at ff, -40 C, 3.0 V (319.1) and 350.7 mV at ss, -40 C,
 3.0 V (383.9), and the step overshoot there fell from 217 to 165 mV: the
 feedforward OTA's pull-down, biased

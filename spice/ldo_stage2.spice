@@ -63,9 +63,9 @@ xm14 vo2 down vss vss sg13_hv_nmos w=1.3u l=10u ; one unit
 * On a load step the feedforward OTA's pull-down, biased from a sub pass
 * replica, drives vo2 down. A boost here, which mirrored the excess of a sub
 * pass replica over about 1.4 I_ON onto vo2, fired near the operating point
-* when mismatch brought I_ON near its threshold, in bursts of a 2 MHz cycle,
-* and changed no step figure when cut (Design notes, Closing the design over
-* corners and crossings).
+* when mismatch brought I_ON near its threshold, in bursts of a 2 MHz cycle.
+* With it cut, no load-step undershoot grew (Design notes, Closing the design
+* over corners and crossings).
 
 * copy the reference for the pull-up boost and the start-up
 xrefa bref ref_err vin vin sg13_hv_pmos w=0.8u l=16u ; two units, 40 nA at tt

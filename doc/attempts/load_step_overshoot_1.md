@@ -6,8 +6,9 @@ Row: load_step_overshoot (project row), at most 200 mV above the settled
 Change: Cc split evenly between the PMOS cascode's source (ccp, 1.0 pF) and
 the NMOS cascode's source (cc, 1.0 pF) in ldo_core.
 
-Runs: `signoff sim signoff/ldo.toml loadstep startup --corner fast_hot --schematic`,
-2026-12-21, on the schematic.
+Runs: `signoff sim` of the loadstep and startup benches at fast_hot on the
+schematic, before 2026-12-22. The figures are those written then into the
+row's out_of_reach list in signoff/ldo.toml; the run folders were not kept.
 
 Figures: load_step_overshoot 70 mV at fast_hot with no load capacitor (met);
 startup_overshoot 11.7 % (0 pF) and 12.1 % (100 pF) at fast_hot, against the

@@ -5,9 +5,10 @@ Row: load_step_overshoot (project row), at most 200 mV, CL 0 and 100 pF.
 Change: ccp 0.25 pF (xccp, 13 um), cc 1.75 pF (xcc, 34.5 um); this is the
 design as built.
 
-Runs: `signoff sim signoff/ldo.toml loadstep startup --corner fast_hot --schematic`
-on the schematic, and `signoff run signoff/ldo.toml` with the extracted core,
-2026-12-22.
+Runs: `signoff sim` of the loadstep and startup benches at fast_hot on the
+schematic, and a `signoff run signoff/ldo.toml` with the extracted core,
+before 2026-12-22 (figures as written then into the row's out_of_reach list;
+the run folders were not kept), and the `signoff run` named below.
 
 Figures: load_step_overshoot 145 mV on the schematic and 219 mV with the
 extracted core at fast_hot with no load capacitor (missed by 19 mV);
