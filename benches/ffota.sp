@@ -23,7 +23,8 @@ xdivideridle voutidle fbidle 0 ldo_divider
 * held copies
 * Each source below takes a node voltage of the regulators once their
 * operating point is known, so the copies sit exactly where the blocks in
-* the regulator sit.
+* the regulator sit. The OTA copies have start at 0 V, the boost armed as
+* after stage1's start phase.
 vheldvin heldvin 0 dc 1.8
 vheldref heldref 0 dc 0.6
 vheldnbias heldnbias 0 dc 0.5
@@ -38,17 +39,17 @@ vheldidle heldidle 0 dc 1.3
 vacfb acfb 0 dc 0.6 ac 1
 vgmfout gmfout 0 dc 0.6
 vgm1out gm1out 0 dc 0.9
-xotafb heldvin 0 heldref acfb gm1out gmfout heldnbias ldo_ffota
-xstage1fb heldvin 0 heldref acfb gm1out fbcc fbccp heldvo2 fbrelease heldnbias heldpbias heldncascode heldpcascode ldo_stage1
+xotafb heldvin 0 heldref acfb gm1out gmfout 0 heldnbias ldo_ffota
+xstage1fb heldvin 0 heldref acfb gm1out fbcc fbccp heldvo2 fbrelease fbstart heldnbias heldpbias heldncascode heldpcascode ldo_stage1
 
 * gm2 and C1, vo1 driven with everything that sits on it in ldo_core
 vacvo1 acvo1 0 dc 0.9 ac 1
 vgm2out gm2out 0 dc 0.6
 vheldfb heldfb 0 dc 0.6
 vvo1ota vo1ota 0 dc 0.6
-xstage1vo1 heldvin 0 heldref heldfb acvo1 vo1cc vo1ccp heldvo2 vo1release heldnbias heldpbias heldncascode heldpcascode ldo_stage1
+xstage1vo1 heldvin 0 heldref heldfb acvo1 vo1cc vo1ccp heldvo2 vo1release vo1start heldnbias heldpbias heldncascode heldpcascode ldo_stage1
 xstage2vo1 heldvin 0 acvo1 gm2out heldnbias heldpbias ldo_stage2
-xotavo1 heldvin 0 heldref heldfb acvo1 vo1ota heldnbias ldo_ffota
+xotavo1 heldvin 0 heldref heldfb acvo1 vo1ota 0 heldnbias ldo_ffota
 xsubvo1 heldvin acvo1 heldvout ldo_pass_sub
 xwirevo1 acvo1 0 cparasitic c=20f
 
@@ -63,12 +64,12 @@ vvo1down vo1down 0 dc {vo1floor}
 vfbup fbup heldfb pwl(0 0 1u 0 1.01u 0.1)
 vdownout downout 0 dc 0.6
 vupout upout 0 dc 0.6
-xotadown heldvin 0 heldref fbdown vo1down downout heldnbias ldo_ffota
-xotaup heldvin 0 heldref fbup acvo1 upout heldnbias ldo_ffota
+xotadown heldvin 0 heldref fbdown vo1down downout 0 heldnbias ldo_ffota
+xotaup heldvin 0 heldref fbup acvo1 upout 0 heldnbias ldo_ffota
 
 * idle copy, vo2 at VIN and vo1 at its no-load level
 vidlein idlein 0 dc 1.8
-xotaidle idlein 0 heldref heldref heldidle idlein heldnbias ldo_ffota
+xotaidle idlein 0 heldref heldref heldidle idlein 0 heldnbias ldo_ffota
 
 .control
 save vout voutidle vin vref fb vo2 nbias pbias ncascode pcascode xcore.vo1 xcoreidle.vo1

@@ -393,3 +393,76 @@ bench at 3 mA and 100 pF stopped in its transient operating point with a
 singular matrix at stage1's tail device. The same deck without ``klu`` in
 its options ran and gave 123.9 deg of phase margin; the runs keep KLU for
 their time, and the item stays listed in signoff/pending.
+
+Loaded start-up relaxation
+--------------------------
+
+**Failure.** Into 120 ohm at ss, -40 C, 3.0 V, vout rose 38 % above its
+settled value at start-up (33 % at 100 pF); at ss the overshoot grew with
+VIN (0.26 % at 1.5 V, 4.2 % at 1.8 V, 18 % at 2.4 V, 14 % at 27 C and
+3.0 V), and sf and tt with res wcs and cap bcs gave 5.4 % and 6.5 % with
+100 pF. The schematic relaxed in the same way, faster and from below, so
+that it stayed under 5 %.
+
+**Cause.** Read from a rerun of the ss, -40 C, 3.0 V deck with the nodes
+and the drain currents on vo1 written. Once sat let the main pass go, the
+feedforward OTA's pull-down boost, with fb far below vref, pulled vo2 down
+past its 10 mA level, and vout jumped by several hundred mV within about
+0.1 us. Each jump drove cc up through Cc (to 0.8 V against about 0.25 V in
+regulation), which cut off stage1's NMOS cascode; for about a microsecond
+nothing pulled vo1 down, vo1 drifted up on the PMOS cascode's current, the
+sub pass turned off, and stage2's pull-up boost (the sub pass below 0.2
+I_ON) pulled vo2 up until vout fell 0.4 V below its level, where the
+OTA's boost fired again. The cycle ran between the two boosts, with
+stage1 out of the loop, until the sub pass stayed on.
+
+**Fix.** A second latch in stage1, start, is set while the bias is dead and
+cleared at the first near, that is when fb first comes within about 45 mV
+of vref. While start is high, ldo_ffota's pull-down boost is held off and a
+fixed 5 I_B pulls vo2 down instead, so that under a heavy load the main pass
+comes on at about 5 I_B over Cm, a slew that stage1 follows. In regulation
+start is low and both new parts carry nothing. On copies of the extracted
+netlist with the new devices added, the loaded start-up overshoot fell to
+at most 0.41 % over ss at -40 C from 1.5 to 3.0 V, ss at 27 C, 3.0 V and
+85 C, 1.5 V, tt, ff at the three ff crossings, sf, fs and both passive
+crossings of tt, with CL 0 and 100 pF where run; the unloaded start-up at
+fast_hot stayed at 3.4 %. Drawn and extracted, ``signoff sim
+signoff/ldo.toml startup --corner slow_cold --at temp=-40 --at vdd=3.0
+--at rload=120 --at cload=0`` gives 0.21 %, with vout at 1.2 V about 18 us
+after the ramp starts and start cleared at about 21 us.
+
+**The latch's own flip.** With the set device of start at 1 um and its
+keepers at 0.3/4 um, as in the latch of mainhold, ngspice stopped with a
+time step too small in one of 30 mismatch samples at tt in the ion bench,
+twice with different draws, each time near 17.9 us while start fell slowly:
+near rises at a few nA, and the set device and the keeper fought for
+microseconds near the latch's trip point. Removing any one of the new
+devices from that sample's deck let it run, so the stall is numerical, but
+the slow flip was real. The set device is now 4 um wide and the keepers
+0.3/8 um, so that start flips soon after near rises; the 30 samples at tt
+then ran (385 to 528 uA).
+
+Idle of the pull-up boost under mismatch
+----------------------------------------
+
+**Failure.** Over 30 mismatch samples at slow_cold one sample gave an I_ON
+of 1081 uA (the bench's limit of its settling share) against at most
+1000 uA, where the other 29 lay between 257 and about 600 uA.
+
+**Cause.** A rerun of that sample's deck with the drain current of every
+device on vo2 written, averaged from 80 to 90 us: the eight pull-up units of
+stage2 gave 130 nA, the feedforward OTA's pull-up and its DC twin netted
+10 nA, and the OTA's pull-up boost (lift, 36 times the excess of its cross
+device) gave 332 nA, all against 473 nA of stage2's pull-down. The boost
+idled on in regulation: its cross device, which should carry 1/2.5 of its
+sink, carried about 9 nA more than the sink, and the 332 nA of DC into vo2
+pushed the balance that sets I_ON to the sub pass's saturation.
+
+**Fix.** The boost's sink is 5 units of its bias instead of 4, 3.1 times
+the cross device's current, which moves its threshold by an estimated
+n UT ln(3.1/2.5), about 7 mV at fb at 27 C. On the same sample's deck one
+more unit alone brought I_ON to 348 uA. Drawn and extracted, ``signoff sim
+signoff/ldo.toml ion --corner slow_cold --samples 30`` gives 301 to 424 uA
+over the 30 samples (the samples are not the same draws as before, since
+the extracted netlist changed). The release rows moved by less than 2 mV at
+fast_hot (load_release_overshoot 343.8 mV with no load capacitor).

@@ -1,5 +1,5 @@
 * LDO feedforward OTA
-.subckt ldo_ffota vin vss vref fb vo1 vo2 nbias
+.subckt ldo_ffota vin vss vref fb vo1 vo2 start nbias
 
 * limit reference, I_B/2
 xlimitsink plimit nbias vss vss sg13_hv_nmos w=1u l=4u        $ half a unit of nbias
@@ -65,6 +65,7 @@ xdownsink down downbias vss vss sg13_hv_nmos w=10u l=1u ng=2             $ 5 x b
 xdownclose down upbias vss vss sg13_hv_nmos w=5u l=0.5u                  $ narrow, so the step on down barely kicks upbias
 xdowndiode down down vss vss sg13_hv_nmos w=1u l=0.5u
 xdownout vo2 down vss vss sg13_hv_nmos w=20u l=0.5u ng=4                 $ 20 x the excess
+xdownoff down start vss vss sg13_hv_nmos w=1u l=0.45u                     $ holds the boost off in stage1's start phase
 
 * pull-up transconductor
 xcrossup upsense vref followfb followfb sg13_hv_pmos w=4u l=0.4u        $ W/L 10, 1.6 x the follower
@@ -84,10 +85,15 @@ xupreturn upreturn upreturn vss vss sg13_hv_nmos w=10u l=8u ng=2         $ DC on
 xupsink vo2 upreturn vss vss sg13_hv_nmos w=10u l=8u ng=2
 
 * pull-up boost
-* A second cross device idles against a sink of 2.5 times its current, so
-* the diode carries nothing until fb is some 40 mV above vref.
+* A second cross device idles against a sink of 3.1 times its current, so
+* the diode carries nothing until fb is some 45 mV above vref (estimated as
+* the 40 mV at 2.5 times plus n UT ln(3.1/2.5), about 7 mV at 27 C). At
+* 2.5 times, as on the pull-down side, the mismatch of this comparison let
+* the boost idle on in regulation in one of 30 samples at slow_cold, and its
+* 0.33 uA into vo2 moved I_ON to 1081 uA (Design notes, Idle of the pull-up
+* boost under mismatch).
 xcrossrise rise vref followfb followfb sg13_hv_pmos w=4u l=0.4u         $ W/L 10, 1.6 x the follower
-xrisesink rise upbias vss vss sg13_hv_nmos w=8u l=1u ng=2                $ 4 x bias, 2.5 times the cross device
+xrisesink rise upbias vss vss sg13_hv_nmos w=10u l=1u ng=2               $ 5 x bias, 3.1 times the cross device
 xrisediode rise rise vss vss sg13_hv_nmos w=1u l=1u
 xrisemirror lift rise vss vss sg13_hv_nmos w=2u l=1u                     $ x2
 xliftdiode lift lift vin vin sg13_hv_pmos w=2u l=0.5u

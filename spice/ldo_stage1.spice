@@ -1,5 +1,5 @@
 * LDO first stage
-.subckt ldo_stage1 vin vss vref fb vo1 cc topr vo2 release nbias pbias ncascode pcascode
+.subckt ldo_stage1 vin vss vref fb vo1 cc topr vo2 release start nbias pbias ncascode pcascode
 
 * tail, 100 nA
 xtail tail pbias vin vin sg13_hv_pmos w=5u l=4u    $ 2.5 units of pbias, weak inversion so VSD 0.15 V is enough at 1.5 V
@@ -96,6 +96,25 @@ xinvn mainhold q vss vss sg13_hv_nmos w=1u l=0.45u
 xkeepp q mainhold vin vin sg13_hv_pmos w=0.3u l=4u    $ weak, so either set device wins
 xkeepn q mainhold vss vss sg13_hv_nmos w=0.3u l=4u    $ weak, so the reset wins
 xholdvo2 vo2 mainhold vin vin sg13_hv_pmos w=4u l=0.4u    $ strong, outruns the coupling of Cm and the feedforward pull-down
+
+* start phase
+* start is high from power-up until fb first comes near vref, through a second
+* latch set by near alone. Meanwhile the feedforward OTA's pull-down boost is
+* off and a fixed 5 I_B pulls vo2 down instead, so that once sat lets the
+* main pass go under a heavy load, vout rises at about 5 I_B over Cm, a slew
+* that stage1 follows. With the boost on from the start, vo2 was pulled down
+* hard, each jump of vout overcharged cc through Cc and cut stage1 off for
+* about a microsecond, and the loop relaxed between the boost of the OTA and
+* the pull-up boost of stage2: 38 % of overshoot at ss, -40 C, 3.0 V into
+* 120 ohm (Design notes, Loaded start-up relaxation).
+xstartreset start hold vin vin sg13_hv_pmos w=1u l=0.4u    $ sets start while the bias is dead
+xstartset start near vss vss sg13_hv_nmos w=4u l=0.45u    $ clears it at the first near, wide so that start flips soon after near rises instead of lingering near its trip point, where ngspice lost its time step in one mismatch sample
+xstartinvp startb start vin vin sg13_hv_pmos w=1u l=0.4u
+xstartinvn startb start vss vss sg13_hv_nmos w=1u l=0.45u
+xstartkeepp start startb vin vin sg13_hv_pmos w=0.3u l=8u    $ weaker than the keeper of q, so that the flip at the first near is short
+xstartkeepn start startb vss vss sg13_hv_nmos w=0.3u l=8u
+xstartpull vo2 start startpd vss sg13_hv_nmos w=1u l=0.45u    $ switch, on in the start phase
+xstartsink startpd nbias vss vss sg13_hv_nmos w=10u l=4u    $ 5 units of nbias, 200 nA at tt
 
 * release slew boost
 * A 1:2 pair trips near 25 mV of error with fb above vref, at a low density
