@@ -332,7 +332,8 @@ threshold: without it the nominal I_ON rose from 449, 358 and 601 uA to
 slow_cold from at most 492 uA to 257 to 1081 uA, one sample over the
 1000 uA of threshold_current_mismatch. The spread of the balance that sets
 I_ON (about 2700 times any DC current into vo2) is the next thing to
-narrow; the row stays in signoff/pending until then.
+narrow; the row stayed in signoff/pending until the cause was found (Idle
+of the pull-up boost under mismatch).
 
 **Crossings on the schematic.** ``make crossings`` first ran on the
 schematic. There, sf and fs stopped with a time step too small near 15 us
@@ -466,3 +467,18 @@ signoff/ldo.toml ion --corner slow_cold --samples 30`` gives 301 to 424 uA
 over the 30 samples (the samples are not the same draws as before, since
 the extracted netlist changed). The release rows moved by less than 2 mV at
 fast_hot (load_release_overshoot 343.8 mV with no load capacitor).
+
+**Placing the start latch.** Drawn first at the ends of the two rows of
+mainhold's latch, the start latch widened them and moved the sat replicas
+on vo1, whose wiring grew from 74.4 to 82.0 fF; load_step_undershoot_hot_low
+went from 401.9 to 409.2 mV. Drawn as two rows of their own beside those
+rows, vo1's wiring is 71.5 fF and the row gives 398.3 mV in the signoff run of
+2026-12-22, met by 1.7 mV, so its three attempts are no longer listed as
+out of reach. load_step_overshoot with no load capacitor, the first ring of
+the step, moved between 204.7 and 237.7 mV at fast_hot over these drawn
+variants, with no device of the step's path changed but one more unit in
+the sink of the OTA's pull-up boost; a rerun of the fast_hot deck with one
+finger of that sink narrowed from 5 to 4 um (half a unit) gave 237.7 mV
+again, so the boost, which barely moves within the first ring, is not what
+moved it.
+

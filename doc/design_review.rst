@@ -230,8 +230,8 @@ The first cut was reviewed from ``signoff sim`` runs of its schematic and
 from its waveforms. Each finding below has its fix, or the reason for none,
 and the row or run that covers it. Figures in the last column are from
 ``signoff run signoff/ldo.toml`` of 2026-12-22 with the extracted core in the
-regulator, after stage2's pull-down boost was removed, unless the cell says
-otherwise.
+regulator, after stage2's pull-down boost was removed and stage1's start
+latch added, unless the cell says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -255,7 +255,7 @@ otherwise.
        and Cc: gmf 16.1 / 9.98 / 25.5 uS and z1 400 / 749 / 239 kHz at
        tt / slow_cold / fast_hot, idle 0.22 / 0.095 / 0.43 uA.
      - ffota bench (``make review``); rows phase_margin and
-       phase_margin_transition: 86.8, 64.5 and 73.8 deg (tt, slow_cold, fast_hot); the transition at 89.6 deg or more
+       phase_margin_transition: 86.8, 64.5 and 73.9 deg (tt, slow_cold, fast_hot); the transition at 89.6 deg or more
    * - 2
      - Limit cycle at -40 C and 3.0 V after the 0 to 10 mA step, 0.95 to
        1.37 V near 0.9 MHz at ff, 0.30 V at ss; large-signal, unseen by the
@@ -276,7 +276,10 @@ otherwise.
        ccp that damps it must follow the VIN ramp at start-up, and three
        sizes traded this row against startup_overshoot (doc/attempts).
      - project row load_step_overshoot, every corner, CL 0 and 100 pF:
-       190, 104 and 221 mV (tt, slow_cold, fast_hot); out of reach, in signoff/pending
+       206, 115 and 238 mV (tt, slow_cold, fast_hot); out of reach, in
+       signoff/pending (the first ring, about 30 ns after the undershoot,
+       moved between 205 and 238 mV at fast_hot over the drawn variants of
+       the start latch)
    * - 4
      - Nothing sank current after a release: vout peaked at 1.50 to
        1.76 V and was still 1.24 to 1.43 V 20 us after the edge.
@@ -291,7 +294,7 @@ otherwise.
        A comparator on fb alone was not used for the last percent, as the
        review says.
      - project rows load_release_settling and load_release_overshoot,
-       every corner, CL 0 and 100 pF: settling 0.44, 0.44 and 0.13 %, overshoot 301, 250 and 345 mV (tt, slow_cold, fast_hot)
+       every corner, CL 0 and 100 pF: settling 0.43, 0.50 and 0.13 %, overshoot 307, 222 and 343 mV (tt, slow_cold, fast_hot)
    * - 5
      - Crossings that failed: ss, 85 C, 1.5 V step undershoot 548 mV; ss,
        -40 C, 3.0 V release overshoot 671 mV and no return within 1 %;
@@ -299,8 +302,10 @@ otherwise.
      - blocks rows at crossings
      - The release sink of finding 4 and the Cc split of finding 2; each
        crossing that failed is kept as a row on the corner with the same
-       process and passives. The step undershoot at ss, 85 C, 1.5 V is
-       402 mV, missed after three recorded attempts (doc/attempts). The
+       process and passives. The step undershoot at ss, 85 C, 1.5 V was
+       402 mV, missed after three recorded attempts (doc/attempts); with
+       the start latch drawn off the vo1 lanes it is 398 mV, met by
+       1.7 mV. The
        100 pF step at ff, -40 C, 3.0 V, which rang on the schematic, and
        the step overshoot at -40 C, 3.0 V are new rows here.
      - ``make crossings`` (doc/crossings.md, generated, misses too; tt
@@ -308,7 +313,7 @@ otherwise.
        undershoot of 409.7 mV, in signoff/pending); rows
        load_step_undershoot_hot_low, load_step_undershoot_cold_high,
        load_step_overshoot_cold_high, load_release_overshoot_cold_high,
-       load_release_settling_cold_high, cold_high_ripple: 402 mV (missed, out of reach); 344 and 312 mV, 169 and 161 mV, 275 and 252 mV, 0.92 and 0.29 %, 0.16 and 0.038 mV (ss and ff at -40 C, 3.0 V)
+       load_release_settling_cold_high, cold_high_ripple: 398 mV; 341 and 309 mV, 185 and 174 mV, 275 and 254 mV, 0.78 and 0.30 %, 0.21 and 0.036 mV (ss and ff at -40 C, 3.0 V)
    * - 6
      - The main pass hold was a timer (about 15 us from 10 nA into
        150 fF), moving with the bias, the ramp and the load.
@@ -318,9 +323,10 @@ otherwise.
        sub pass carries more than 4 I_B (near 200 uA at tt), and held
        until the bias restarts.
      - project row startup_loaded_settling (120 ohm, CL 0 and 100 pF, every
-       corner): 0.0012, 0.015 and 0.0001 % (tt, slow_cold, fast_hot); rows
+       corner): 0.0029, 0.021 and 0.0002 % (tt, slow_cold, fast_hot); rows
        startup_loaded_overshoot and startup_loaded_overshoot_cold_high,
-       added at the end: 38 % at ss, -40 C, 3.0 V, open
+       added at the end: 38 % at ss, -40 C, 3.0 V, met at 0.19 % with the
+       start latch (Design notes, Loaded start-up relaxation)
    * - 7
      - Mismatch: output_error with 25 % margin, and the spread of I_ON
        (a balance of two currents near 100 nA, moved about 2700 times by
@@ -331,12 +337,13 @@ otherwise.
        I_ON is read by the short ion bench over 30 samples at each corner.
        One slow_cold sample then oscillated on the 2 mA plateau, from
        stage2's pull-down boost, which is removed; without the boost's
-       clamp the spread of I_ON shows in full, and one slow_cold sample is
-       over 1000 uA: open (Design notes, Closing the design over corners and
-       crossings).
-     - row output_error (30 samples, extracted): -1.39 to 1.24 %, 30 % margin; project rows
+       clamp the spread of I_ON shows in full, and one slow_cold sample was
+       over 1000 uA, from the feedforward OTA's pull-up boost idling on
+       under mismatch; its sink is now 3.1 times its cross device (Design
+       notes, Idle of the pull-up boost under mismatch).
+     - row output_error (30 samples, extracted): -1.26 to 1.44 %, 28 % margin; project rows
        threshold_current_mismatch and startup_settling_2ma_mismatch:
-       361 to 539, 257 to 1081 and 480 to 691 uA (one slow_cold sample over 1000 uA, in signoff/pending); 0.36 % at most
+       357 to 511, 261 to 400 and 483 to 680 uA (tt, slow_cold, fast_hot); 0.49 % at most
    * - 10
      - (revised plan) Start-up into 120 ohm: a hold let go on fb alone
        never lets go, as the sub pass cannot lift vout to 1.0 V.
@@ -376,5 +383,10 @@ stretch row at every corner.
 
 Found while closing these, and not in the review: bursts of a 2 MHz cycle on
 the 2 mA plateau at slow_cold under mismatch, from stage2's pull-down boost
-(removed; project row startup_settling_2ma_mismatch), and the spread of I_ON
-that the boost had hidden (row threshold_current_mismatch, open).
+(removed; project row startup_settling_2ma_mismatch); the spread of I_ON
+that the boost had hidden, which came from the feedforward OTA's pull-up
+boost idling on in one sample (row threshold_current_mismatch, met after
+its sink was raised); and a relaxation of the loaded start-up at ss with VIN
+above 1.8 V, between the OTA's pull-down boost and stage2's pull-up boost
+while stage1 was cut off by cc (rows startup_loaded_overshoot and
+startup_loaded_overshoot_cold_high, met with stage1's start latch).

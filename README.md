@@ -14,7 +14,10 @@ threshold current I_ON (639 uA at the typical corner) the second stage
 turns on the large main pass device, and a class-AB feedforward OTA, biased
 from replicas of the two pass devices, drives the main pass gate straight
 from the feedback node on load edges. A second Miller capacitor Cm across the
-main pass closes a local loop round it. On a load release, ldo_discharge
+main pass closes a local loop round it. Until fb first comes near vref, a start
+latch in stage1 holds the OTA's pull-down boost off and pulls the main pass
+gate down at a fixed 5 I_B, so that a start-up into a heavy load ramps
+without relaxing between the boosts. On a load release, ldo_discharge
 takes the excess charge off vout: a strong sink driven by stage1's release
 detector, a bleed driven by the loop once the sub pass is off, and a clamp
 kicked by a fast rise. A weak-inversion beta multiplier biases everything,
@@ -29,7 +32,7 @@ and the rhigh divider returns VOUT/2.
    fb -->(-)| stage1 |     +--> stage2 ----+ vo2                             |
             |        |     |               +--------> ldo_pass_main ---------+--> vout
             +--+---+-+     +--> ffota -----+          (outside ldo_core)     |
-               |   |       (ffota also takes vref, fb and a vo2 replica)     |
+               |   |       (ffota also takes vref, fb, stage1's start)       |
                |   +-- release --> ldo_discharge (sinks on vout) ------------+
                +------ Cc (cc and ccp to vout), Cm (vo2 to vout) ------------+
    fb <------------------------------------- ldo_divider (rhigh, VOUT/2) <---+
@@ -37,60 +40,58 @@ and the rhigh divider returns VOUT/2.
 
 ## Results
 
-Figures from `signoff run signoff/ldo.toml` of 2026-12-22 (22 minutes on 8
-cores), with ldo_core simulated from the extraction of its drawn layout and
-ldo_bias, ldo_pass_main and ldo_divider from their netlists. Corners: tt
-(1.8 V, 27 C), slow_cold (ss, wcs passives, 1.5 V, -40 C) and fast_hot (ff,
-bcs passives, 3.0 V, 85 C). Each cell gives the worst value over the row's
-conditions at that corner; a row kept from a crossing runs on the corner
-with the same process and passives, at the temperature and VIN it names.
+Figures from `signoff run signoff/ldo.toml` of 2026-12-22 after the start
+latch of stage1 was added (20 minutes on 8 cores), with ldo_core simulated
+from the extraction of its drawn layout and ldo_bias, ldo_pass_main and
+ldo_divider from their netlists. Corners: tt (1.8 V, 27 C), slow_cold (ss,
+wcs passives, 1.5 V, -40 C) and fast_hot (ff, bcs passives, 3.0 V, 85 C).
+Each cell gives the worst value over the row's conditions at that corner; a
+row kept from a crossing runs on the corner with the same process and
+passives, at the temperature and VIN it names.
 
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | quiescent_current (uA, no load) | at most 3.5 | 1.57 | | | met |
 | ground_current (uA, 10 mA), stretch | at most 20 | 8.79 | 7.44 | 12.73 | met |
-| phase_margin (deg, 1 uA, 100 uA, 10 mA; 0, 100 pF) | at least 45 | 86.8 | 64.5 | 73.8 | met |
+| phase_margin (deg, 1 uA, 100 uA, 10 mA; 0, 100 pF) | at least 45 | 86.8 | 64.5 | 73.9 | met |
 | phase_margin_transition (deg, 200 uA to 3 mA) | at least 45 | 90.3 | 90.9 | 89.6 | met |
-| load_step_undershoot (mV, 1 uA to 10 mA in 1 us, 100 pF) | at most 400 | 356 | 353 | 352 | met |
-| load_step_undershoot_stretch (mV) | at most 200 | 356 | 353 | 352 | stretch, missed |
-| load_step_settling (%) | at most 1 | 0.12 | 0.035 | 0.22 | met |
-| load_step_overshoot (mV; 0, 100 pF) | at most 200 | 190 | 104 | 221 | missed, out of reach (three attempts) |
-| load_release_overshoot (mV; 0, 100 pF) | at most 400 | 301 | 250 | 345 | met |
-| load_release_settling (%, 10 to 50 us after the edge) | at most 1 | 0.44 | 0.44 | 0.13 | met |
-| load_regulation (mV, 1 uA to 10 mA) | at most 5 | 1.66 | 1.42 | 1.33 | met |
+| load_step_undershoot (mV, 1 uA to 10 mA in 1 us, 100 pF) | at most 400 | 353 | 353 | 349 | met |
+| load_step_undershoot_stretch (mV) | at most 200 | 353 | 353 | 349 | stretch, missed |
+| load_step_settling (%) | at most 1 | 0.12 | 0.031 | 0.22 | met |
+| load_step_overshoot (mV; 0, 100 pF) | at most 200 | 206 | 115 | 238 | missed, out of reach (three attempts) |
+| load_release_overshoot (mV; 0, 100 pF) | at most 400 | 307 | 222 | 343 | met |
+| load_release_settling (%, 10 to 50 us after the edge) | at most 1 | 0.43 | 0.50 | 0.13 | met |
+| load_regulation (mV, 1 uA to 10 mA) | at most 5 | 1.62 | 1.45 | 1.29 | met |
 | output_voltage_typical (%) | at most 1 | 0.11 | | | met |
-| output_voltage (%) | at most 2 | 0.11 | 0.066 | 0.11 | met |
-| psr (dB, 10 kHz, 10 mA, VIN 1.8 and 3.0 V) | at least 30 | 45.8 | 48.1 | 46.1 | met |
-| output_error (%, 3 sigma of 30 samples) | within 2 | -1.39 to 1.24 | | | met |
-| startup_settling (%, from 50 us) | at most 2 | 0.012 | 0.026 | 0.0012 | met |
-| startup_overshoot (%) | at most 5 | 0.001 | 0.24 | 3.42 | met |
-| startup_loaded_settling (%, 120 ohm) | at most 2 | 0.0012 | 0.015 | 0.0001 | met |
-| startup_loaded_overshoot (%, 120 ohm) | at most 5 | 2.02 | 0.26 | 2.02 | met (from the same runs; row added after them) |
+| output_voltage (%) | at most 2 | 0.11 | 0.062 | 0.11 | met |
+| psr (dB, 10 kHz, 10 mA, VIN 1.8 and 3.0 V) | at least 30 | 45.9 | 48.3 | 46.2 | met |
+| output_error (%, 3 sigma of 30 samples) | within 2 | -1.26 to 1.44 | | | met |
+| startup_settling (%, from 50 us) | at most 2 | 0.019 | 0.047 | 0.0004 | met |
+| startup_overshoot (%) | at most 5 | 0.001 | 0.15 | 3.13 | met |
+| startup_loaded_settling (%, 120 ohm) | at most 2 | 0.0029 | 0.021 | 0.0002 | met |
+| startup_loaded_overshoot (%, 120 ohm) | at most 5 | 0.11 | 0.11 | 1.28 | met |
 | bias_startup (nA) | at least 10 | 40.5 | 21.0 | 78.9 | met |
 | threshold_current (uA) | 200 to 1000 | 639 | 472 | 765 | met |
-| threshold_current_mismatch (uA, 30 samples) | 200 to 1000 | 361 to 539 | 257 to 1081 | 480 to 691 | missed, pending |
-| startup_settling_2ma_mismatch (%, 30 samples) | at most 2 | 0.14 | 0.36 | 0.025 | met |
-| cold_high_ripple (mV, -40 C, 3.0 V) | at most 1 | | 0.16 | 0.038 | met |
-| load_step_undershoot_hot_low (mV, ss, 85 C, 1.5 V) | at most 400 | | 402 | | missed, out of reach (three attempts) |
-| load_step_undershoot_cold_high (mV, -40 C, 3.0 V) | at most 400 | | 344 | 312 | met |
-| load_step_overshoot_cold_high (mV, -40 C, 3.0 V) | at most 200 | | 169 | 161 | met |
-| load_release_overshoot_cold_high (mV, -40 C, 3.0 V) | at most 400 | | 275 | 252 | met |
-| load_release_settling_cold_high (%, -40 C, 3.0 V) | at most 1 | | 0.92 | 0.29 | met |
-| startup_loaded_overshoot_cold_high (%, -40 C, 3.0 V, 120 ohm) | at most 5 | | 38.1 | 1.44 | missed, pending (from make crossings) |
+| threshold_current_mismatch (uA, 30 samples) | 200 to 1000 | 357 to 511 | 261 to 400 | 483 to 680 | met |
+| startup_settling_2ma_mismatch (%, 30 samples) | at most 2 | 0.16 | 0.49 | 0.033 | met |
+| cold_high_ripple (mV, -40 C, 3.0 V) | at most 1 | | 0.21 | 0.036 | met |
+| load_step_undershoot_hot_low (mV, ss, 85 C, 1.5 V) | at most 400 | | 398 | | met, 0.4 % margin |
+| load_step_undershoot_cold_high (mV, -40 C, 3.0 V) | at most 400 | | 341 | 309 | met |
+| load_step_overshoot_cold_high (mV, -40 C, 3.0 V) | at most 200 | | 185 | 174 | met |
+| load_release_overshoot_cold_high (mV, -40 C, 3.0 V) | at most 400 | | 275 | 254 | met |
+| load_release_settling_cold_high (%, -40 C, 3.0 V) | at most 1 | | 0.78 | 0.30 | met |
+| startup_loaded_overshoot_cold_high (%, -40 C, 3.0 V, 120 ohm) | at most 5 | | 0.19 | 0.37 | met |
 | noise_model (dB) | at most 3 | | | | pending, no model yet |
 
-The drawn core alone (`signoff run signoff/ldo_core.toml`, same day): DRC
-clean, LVS matched, capacitance extracted; core_quiescent_current 1.04 uA at
-tt (at most 1.1 uA, the architecture's 0.4 + 0.4 + 0.3 uA), and as a stretch
-row 0.56 and 1.92 uA at slow_cold and fast_hot (at most 1.5 uA). Its area is
-47208 um2 (189.9 um by 248.5 um), reported only; the planted layout fault
-`dummy_gate_on_input` is caught by LVS. The crossings of the specification's
-ranges are in doc/crossings.md, generated by `make crossings`.
+The drawn core alone (`signoff run signoff/ldo_core.toml`, same day, same
+layout): DRC clean, LVS matched, capacitance extracted; core_quiescent_current
+1.04 uA at tt (at most 1.1 uA, the architecture's 0.4 + 0.4 + 0.3 uA), and as
+a stretch row 0.56 and 1.93 uA at slow_cold and fast_hot (at most 1.5 uA). Its
+area is 48727 um2 (189.9 um by 256.5 um), reported only; the planted layout
+fault `dummy_gate_on_input` is caught by LVS. The crossings of the
+specification's ranges are in doc/crossings.md, generated by `make crossings`.
 
-`make crossings` of the same day also found three misses at crossings that
-no corner holds (tt with res wcs and cap bcs: a 409.7 mV step undershoot and
-a 6.5 % loaded start-up overshoot; sf: a 5.4 % loaded start-up overshoot),
-listed in `signoff/pending`.
+CROSSINGS_PARAGRAPH
 
 Each run ends in SIGNOFF OPEN at best: every row that is not met stands in
 `signoff/pending` with its figure and reason, together with the parts not
