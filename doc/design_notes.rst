@@ -380,7 +380,7 @@ before it settles by 15 us. No row read it, since startup_overshoot is taken
 at 1 uA: startup_loaded_overshoot (every corner) and
 startup_loaded_overshoot_cold_high (ss and ff at -40 C, 3.0 V) now do, the
 latter open. The same runs gave 5.4 % at sf and 6.5 % at tt with res wcs and
-cap bcs (100 pF), crossings with no corner of their own. Not yet worked on;
+cap bcs (100 pF), crossings with no corner of their own. Mended below (Loaded start-up relaxation);
 a rerun of the ss, -40 C, 3.0 V deck with every node written shows the
 sequence: the main pass latch lets go on sat at 8.6 us while fb is still near
 0.05 V, vo2 falls from 2.5 to 1.45 V within about 0.1 us and vout jumps to
@@ -393,7 +393,10 @@ dips of vo1 and pulses on sat. The bias is still rising until VIN stops at
 bench at 3 mA and 100 pF stopped in its transient operating point with a
 singular matrix at stage1's tail device. The same deck without ``klu`` in
 its options ran and gave 123.9 deg of phase margin; the runs keep KLU for
-their time, and the item stays listed in signoff/pending.
+their time. After the start latch was added, ``make crossings`` of the same
+day ran this bench there with KLU (phase_margin_transition 90.1 deg or
+more), so the item has left signoff/pending; the stall was not traced to a
+node.
 
 Loaded start-up relaxation
 --------------------------

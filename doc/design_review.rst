@@ -309,8 +309,10 @@ latch added, unless the cell says otherwise.
        100 pF step at ff, -40 C, 3.0 V, which rang on the schematic, and
        the step overshoot at -40 C, 3.0 V are new rows here.
      - ``make crossings`` (doc/crossings.md, generated, misses too; tt
-       with res wcs and cap bcs: release overshoot 318 mV, but a step
-       undershoot of 409.7 mV, in signoff/pending); rows
+       with res wcs and cap bcs: release overshoot 321 mV and step
+       undershoot 377 mV, after 409.7 mV before the start latch; the only
+       misses are load_step_overshoot with no load capacitor at sf, fs and
+       tt with res bcs and cap wcs, in signoff/pending); rows
        load_step_undershoot_hot_low, load_step_undershoot_cold_high,
        load_step_overshoot_cold_high, load_release_overshoot_cold_high,
        load_release_settling_cold_high, cold_high_ripple: 398 mV; 341 and 309 mV, 185 and 174 mV, 275 and 254 mV, 0.78 and 0.30 %, 0.21 and 0.036 mV (ss and ff at -40 C, 3.0 V)

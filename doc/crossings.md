@@ -16,25 +16,26 @@ schematics, and ldo_core was its extraction.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.5839 | uA | ss_hot_low | 1.5839 | 1.5839 | met on the schematic |
-| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 10.59 | uA | ss_hot_low | 10.59 | 10.59 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 87.399 | deg | ss_hot_low cload=1e-10 iload=1e-06 | 87.399 | 91.512 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 401.87 | mV | ss_hot_low | 401.87 | 401.87 | missed on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.40636 | % | ss_hot_low | 0.40636 | 0.40636 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 401.87 | mV | ss_hot_low | 401.87 | 401.87 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 2.696 | mV | ss_hot_low | 2.696 | 2.696 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.17508 | % | ss_hot_low | 0.17508 | 0.17508 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.17508 | % | ss_hot_low | 0.17508 | 0.17508 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 43.382 | dB | ss_hot_low cload=0 vdd=3.0 | 43.382 | 43.428 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.033414 | % | ss_hot_low cload=0 | 0.028632 | 0.033414 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.0015003 | % | ss_hot_low cload=0 | 0.0015003 | 0.0015003 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.584 | uA | ss_hot_low | 1.584 | 1.584 | met on the schematic |
+| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 10.6 | uA | ss_hot_low | 10.6 | 10.6 | met on the schematic (stretch) |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 87.427 | deg | ss_hot_low cload=1e-10 iload=1e-06 | 87.427 | 91.35 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 398.3 | mV | ss_hot_low | 398.3 | 398.3 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.39994 | % | ss_hot_low | 0.39994 | 0.39994 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 398.3 | mV | ss_hot_low | 398.3 | 398.3 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 2.648 | mV | ss_hot_low | 2.648 | 2.648 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.16992 | % | ss_hot_low | 0.16992 | 0.16992 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.16992 | % | ss_hot_low | 0.16992 | 0.16992 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 43.451 | dB | ss_hot_low cload=1e-10 vdd=3.0 | 43.451 | 43.49 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.043127 | % | ss_hot_low cload=0 | 0.038619 | 0.043127 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.001667 | % | ss_hot_low cload=0 | 0.001667 | 0.001667 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 43.439 | nA | ss_hot_low | 43.439 | 43.439 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 120.15 | mV | ss_hot_low cload=0 | 66.724 | 120.15 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 291.43 | mV | ss_hot_low cload=0 | 224.55 | 291.43 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.59585 | % | ss_hot_low cload=1e-10 | 0.025282 | 0.59585 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0065588 | % | ss_hot_low cload=0 rload=120 | 0.0064916 | 0.0065588 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 679.73 | uA | ss_hot_low | 679.73 | 679.73 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.745 | deg | ss_hot_low cload=1e-10 iload=0.0002 | 90.745 | 124.97 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 128.4 | mV | ss_hot_low cload=0 | 70.18 | 128.4 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 294.23 | mV | ss_hot_low cload=0 | 244.75 | 294.23 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.44718 | % | ss_hot_low cload=1e-10 | 0.21258 | 0.44718 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.012421 | % | ss_hot_low cload=1e-10 rload=120 | 0.012416 | 0.012421 | met on the schematic |
+| Highest output above its settled value after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA), as a share of the settled value; startup_overshoot's limit, which is read at 1 uA | at most 5 | 0.39961 | % | ss_hot_low cload=1e-10 rload=120 | 0.39953 | 0.39961 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 679.9 | uA | ss_hot_low | 679.9 | 679.9 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.727 | deg | ss_hot_low cload=1e-10 iload=0.0002 | 90.727 | 125.6 | met on the schematic |
 
 Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/ss_hot_low/spec
 
@@ -42,25 +43,26 @@ Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 0.94712 | uA | ss_cold_high | 0.94712 | 0.94712 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 0.94677 | uA | ss_cold_high | 0.94677 | 0.94677 | met on the schematic |
 | Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 6.46 | uA | ss_cold_high | 6.46 | 6.46 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 83.651 | deg | ss_cold_high cload=1e-10 iload=0.01 | 83.651 | 90.961 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 343.86 | mV | ss_cold_high | 343.86 | 343.86 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.04532 | % | ss_cold_high | 0.04532 | 0.04532 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 343.86 | mV | ss_cold_high | 343.86 | 343.86 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.465 | mV | ss_cold_high | 1.465 | 1.465 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.067333 | % | ss_cold_high | 0.067333 | 0.067333 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.067333 | % | ss_cold_high | 0.067333 | 0.067333 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 48.101 | dB | ss_cold_high cload=0 vdd=3.0 | 48.101 | 49.798 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.032883 | % | ss_cold_high cload=1e-10 | 0.026735 | 0.032883 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 1.3432 | % | ss_cold_high cload=0 | 0.16851 | 1.3432 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 84.438 | deg | ss_cold_high cload=1e-10 iload=0.01 | 84.438 | 90.955 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 341.15 | mV | ss_cold_high | 341.15 | 341.15 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.043867 | % | ss_cold_high | 0.043867 | 0.043867 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 341.15 | mV | ss_cold_high | 341.15 | 341.15 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.469 | mV | ss_cold_high | 1.469 | 1.469 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.064083 | % | ss_cold_high | 0.064083 | 0.064083 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.064083 | % | ss_cold_high | 0.064083 | 0.064083 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 48.309 | dB | ss_cold_high cload=1e-10 vdd=3.0 | 48.309 | 50.03 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.059227 | % | ss_cold_high cload=1e-10 | 0.046842 | 0.059227 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 2.2084 | % | ss_cold_high cload=0 | 0.17244 | 2.2084 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 21.632 | nA | ss_cold_high | 21.632 | 21.632 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 169.26 | mV | ss_cold_high cload=0 | 167.77 | 169.26 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 275.25 | mV | ss_cold_high cload=0 | 210.28 | 275.25 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.91948 | % | ss_cold_high cload=1e-10 | 0.23289 | 0.91948 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.010464 | % | ss_cold_high cload=1e-10 rload=120 | 0.0104 | 0.010464 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 509.34 | uA | ss_cold_high | 509.34 | 509.34 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.983 | deg | ss_cold_high cload=1e-10 iload=0.0002 | 90.983 | 118.15 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 184.75 | mV | ss_cold_high cload=0 | 171.04 | 184.75 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 274.61 | mV | ss_cold_high cload=0 | 209.58 | 274.61 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.78365 | % | ss_cold_high cload=1e-10 | 0.22301 | 0.78365 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.018346 | % | ss_cold_high cload=0 rload=120 | 0.018333 | 0.018346 | met on the schematic |
+| Highest output above its settled value after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA), as a share of the settled value; startup_overshoot's limit, which is read at 1 uA | at most 5 | 0.19192 | % | ss_cold_high cload=0 rload=120 | 0.19125 | 0.19192 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 509.87 | uA | ss_cold_high | 509.87 | 509.87 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.873 | deg | ss_cold_high cload=1e-10 iload=0.0002 | 90.873 | 115.06 | met on the schematic |
 
 Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/ss_cold_high/spec
 
@@ -70,54 +72,51 @@ Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build
 |---|---|---|---|---|---|---|---|
 | No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.6038 | uA | ff_cold_high | 1.6038 | 1.6038 | met on the schematic |
 | Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 7.83 | uA | ff_cold_high | 7.83 | 7.83 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 85.982 | deg | ff_cold_high cload=1e-10 iload=1e-06 | 85.982 | 90.277 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 311.76 | mV | ff_cold_high | 311.76 | 311.76 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.06266 | % | ff_cold_high | 0.06266 | 0.06266 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 311.76 | mV | ff_cold_high | 311.76 | 311.76 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 0.83 | mV | ff_cold_high | 0.83 | 0.83 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.055083 | % | ff_cold_high | 0.055083 | 0.055083 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.055083 | % | ff_cold_high | 0.055083 | 0.055083 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 48.872 | dB | ff_cold_high cload=1e-10 vdd=3.0 | 48.872 | 49.075 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.0087542 | % | ff_cold_high cload=1e-10 | 0.0087149 | 0.0087542 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 3.0908 | % | ff_cold_high cload=0 | 0.88908 | 3.0908 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.022 | deg | ff_cold_high cload=1e-10 iload=1e-06 | 86.022 | 90.261 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 308.97 | mV | ff_cold_high | 308.97 | 308.97 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.06227 | % | ff_cold_high | 0.06227 | 0.06227 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 308.97 | mV | ff_cold_high | 308.97 | 308.97 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 0.801 | mV | ff_cold_high | 0.801 | 0.801 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.053 | % | ff_cold_high | 0.053 | 0.053 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.053 | % | ff_cold_high | 0.053 | 0.053 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 48.937 | dB | ff_cold_high cload=1e-10 vdd=3.0 | 48.937 | 49.137 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.0084806 | % | ff_cold_high cload=1e-10 | 0.0083801 | 0.0084806 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 2.6529 | % | ff_cold_high cload=0 | 0.84516 | 2.6529 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 38.39 | nA | ff_cold_high | 38.39 | 38.39 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 161.01 | mV | ff_cold_high cload=0 | 100.74 | 161.01 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 251.53 | mV | ff_cold_high cload=0 | 224.16 | 251.53 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.2913 | % | ff_cold_high cload=1e-10 | 0.11117 | 0.2913 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00058197 | % | ff_cold_high cload=1e-10 rload=120 | 0.00055319 | 0.00058197 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 545.99 | uA | ff_cold_high | 545.99 | 545.99 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 |  | deg |  |  |  | not measured |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 174.28 | mV | ff_cold_high cload=0 | 103.28 | 174.28 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 253.48 | mV | ff_cold_high cload=0 | 234.02 | 253.48 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.29849 | % | ff_cold_high cload=1e-10 | 0.12402 | 0.29849 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00045708 | % | ff_cold_high cload=0 rload=120 | 0.00045702 | 0.00045708 | met on the schematic |
+| Highest output above its settled value after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA), as a share of the settled value; startup_overshoot's limit, which is read at 1 uA | at most 5 | 0.36525 | % | ff_cold_high cload=1e-10 rload=120 | 0.36492 | 0.36525 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 546.23 | uA | ff_cold_high | 546.23 | 546.23 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.098 | deg | ff_cold_high cload=1e-10 iload=0.0002 | 90.098 | 126.91 | met on the schematic |
 
 Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/ff_cold_high/spec
-
-Runs that gave no figure:
-
-- `loop ff_cold_high cload=1e-10 iload=0.003: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/crossings/ff_cold_high/spec/loop/ff_cold_high_cload_1e-10_iload_0.003/run.log`
-- `row phase_margin_transition, not measured: 1 of 8 runs gave no value: at ff_cold_high cload=1e-10 iload=0.003, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 15 more; see build/crossings/ff_cold_high/spec/loop/ff_cold_high_cload_1e-10_iload_0.003/run.log`
 
 ## ff_hot_low (ff, 1.5 V, 85 C, res bcs, cap bcs)
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 2.7125 | uA | ff_hot_low | 2.7125 | 2.7125 | met on the schematic |
-| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 13.76 | uA | ff_hot_low | 13.76 | 13.76 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 75.716 | deg | ff_hot_low cload=1e-10 iload=1e-06 | 75.716 | 94.8 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 358.1 | mV | ff_hot_low | 358.1 | 358.1 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.58921 | % | ff_hot_low | 0.58921 | 0.58921 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 358.1 | mV | ff_hot_low | 358.1 | 358.1 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.403 | mV | ff_hot_low | 1.403 | 1.403 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.0765 | % | ff_hot_low | 0.0765 | 0.0765 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.0765 | % | ff_hot_low | 0.0765 | 0.0765 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 46.111 | dB | ff_hot_low cload=0 vdd=1.8 | 46.111 | 46.623 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.0041864 | % | ff_hot_low cload=0 | 0.0038851 | 0.0041864 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 8.3387e-05 | % | ff_hot_low cload=0 | 8.3387e-05 | 8.3387e-05 | met on the schematic |
+| Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 13.77 | uA | ff_hot_low | 13.77 | 13.77 | met on the schematic (stretch) |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 75.787 | deg | ff_hot_low cload=1e-10 iload=1e-06 | 75.787 | 94.714 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 355.16 | mV | ff_hot_low | 355.16 | 355.16 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.57323 | % | ff_hot_low | 0.57323 | 0.57323 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 355.16 | mV | ff_hot_low | 355.16 | 355.16 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.36 | mV | ff_hot_low | 1.36 | 1.36 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.07625 | % | ff_hot_low | 0.07625 | 0.07625 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.07625 | % | ff_hot_low | 0.07625 | 0.07625 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 46.241 | dB | ff_hot_low cload=0 vdd=1.8 | 46.241 | 46.783 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.0038678 | % | ff_hot_low cload=0 | 0.0038112 | 0.0038678 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0 | % | ff_hot_low cload=0 | 0 | 0 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 77.103 | nA | ff_hot_low | 77.103 | 77.103 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 117.59 | mV | ff_hot_low cload=0 | 16.569 | 117.59 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 292.13 | mV | ff_hot_low cload=0 | 254.07 | 292.13 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.19813 | % | ff_hot_low cload=0 | 0.13953 | 0.19813 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00054072 | % | ff_hot_low cload=0 rload=120 | 0.00053146 | 0.00054072 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 689.89 | uA | ff_hot_low | 689.89 | 689.89 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 89.507 | deg | ff_hot_low cload=1e-10 iload=0.0005 | 89.507 | 142.52 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 125.92 | mV | ff_hot_low cload=0 | 16.377 | 125.92 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 292.37 | mV | ff_hot_low cload=0 | 255.33 | 292.37 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.1969 | % | ff_hot_low cload=0 | 0.14191 | 0.1969 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00064565 | % | ff_hot_low cload=1e-10 rload=120 | 0.0006453 | 0.00064565 | met on the schematic |
+| Highest output above its settled value after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA), as a share of the settled value; startup_overshoot's limit, which is read at 1 uA | at most 5 | 1.5369 | % | ff_hot_low cload=1e-10 rload=120 | 1.5368 | 1.5369 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 689.63 | uA | ff_hot_low | 689.63 | 689.63 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 89.49 | deg | ff_hot_low cload=1e-10 iload=0.0005 | 89.49 | 141.22 | met on the schematic |
 
 Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/ff_hot_low/spec
 
@@ -127,23 +126,24 @@ Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build
 |---|---|---|---|---|---|---|---|
 | No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.5688 | uA | sf | 1.5688 | 1.5688 | met on the schematic |
 | Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 8.63 | uA | sf | 8.63 | 8.63 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.795 | deg | sf cload=1e-10 iload=1e-06 | 86.795 | 97.933 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 357.07 | mV | sf | 357.07 | 357.07 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.11803 | % | sf | 0.11803 | 0.11803 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 357.07 | mV | sf | 357.07 | 357.07 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.622 | mV | sf | 1.622 | 1.622 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.10892 | % | sf | 0.10892 | 0.10892 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.10892 | % | sf | 0.10892 | 0.10892 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 45.614 | dB | sf cload=0 vdd=3.0 | 45.614 | 45.646 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.011279 | % | sf cload=0 | 0.0097597 | 0.011279 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.00091676 | % | sf cload=0 | 0.00091676 | 0.00091676 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.827 | deg | sf cload=1e-10 iload=1e-06 | 86.827 | 97.934 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 354.03 | mV | sf | 354.03 | 354.03 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.11595 | % | sf | 0.11595 | 0.11595 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 354.03 | mV | sf | 354.03 | 354.03 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.583 | mV | sf | 1.583 | 1.583 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.105 | % | sf | 0.105 | 0.105 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.105 | % | sf | 0.105 | 0.105 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 45.675 | dB | sf cload=0 vdd=3.0 | 45.675 | 45.702 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.017382 | % | sf cload=0 | 0.016143 | 0.017382 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.0010001 | % | sf cload=0 | 0.0010001 | 0.0010001 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 40.56 | nA | sf | 40.56 | 40.56 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 186.84 | mV | sf cload=0 | 94.253 | 186.84 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 309.41 | mV | sf cload=0 | 235.91 | 309.41 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.43623 | % | sf cload=1e-10 | 0.10919 | 0.43623 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0011446 | % | sf cload=0 rload=120 | 0.0011032 | 0.0011446 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 634.47 | uA | sf | 634.47 | 634.47 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.514 | deg | sf cload=1e-10 iload=0.0002 | 90.514 | 125.26 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 202.42 | mV | sf cload=0 | 106.44 | 202.42 | missed on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 313.42 | mV | sf cload=0 | 244.35 | 313.42 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.42091 | % | sf cload=1e-10 | 0.12416 | 0.42091 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0026853 | % | sf cload=1e-10 rload=120 | 0.0026834 | 0.0026853 | met on the schematic |
+| Highest output above its settled value after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA), as a share of the settled value; startup_overshoot's limit, which is read at 1 uA | at most 5 | 0.10975 | % | sf cload=1e-10 rload=120 | 0.10934 | 0.10975 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 634.71 | uA | sf | 634.71 | 634.71 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.496 | deg | sf cload=1e-10 iload=0.0002 | 90.496 | 126.2 | met on the schematic |
 
 Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/sf/spec
 
@@ -151,25 +151,26 @@ Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.5636 | uA | fs | 1.5636 | 1.5636 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.5637 | uA | fs | 1.5637 | 1.5637 | met on the schematic |
 | Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 8.94 | uA | fs | 8.94 | 8.94 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.802 | deg | fs cload=1e-10 iload=1e-06 | 86.802 | 96.162 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 354.48 | mV | fs | 354.48 | 354.48 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.11921 | % | fs | 0.11921 | 0.11921 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 354.48 | mV | fs | 354.48 | 354.48 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.698 | mV | fs | 1.698 | 1.698 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.11258 | % | fs | 0.11258 | 0.11258 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.11258 | % | fs | 0.11258 | 0.11258 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 45.987 | dB | fs cload=0 vdd=3.0 | 45.987 | 46.161 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.01387 | % | fs cload=0 | 0.011912 | 0.01387 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.0010835 | % | fs cload=0 | 0.0010001 | 0.0010835 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.834 | deg | fs cload=1e-10 iload=1e-06 | 86.834 | 96.113 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 351.42 | mV | fs | 351.42 | 351.42 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.11702 | % | fs | 0.11702 | 0.11702 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 351.42 | mV | fs | 351.42 | 351.42 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.659 | mV | fs | 1.659 | 1.659 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.10867 | % | fs | 0.10867 | 0.10867 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.10867 | % | fs | 0.10867 | 0.10867 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 46.05 | dB | fs cload=0 vdd=3.0 | 46.05 | 46.221 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.019845 | % | fs cload=0 | 0.018656 | 0.019845 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.0011668 | % | fs cload=1e-10 | 0.0010835 | 0.0011668 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 40.383 | nA | fs | 40.383 | 40.383 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 193.48 | mV | fs cload=0 | 79.842 | 193.48 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 291.73 | mV | fs cload=0 | 198.19 | 291.73 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.43328 | % | fs cload=1e-10 | 0.14422 | 0.43328 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0013866 | % | fs cload=0 rload=120 | 0.0013681 | 0.0013866 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 640.39 | uA | fs | 640.39 | 640.39 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.434 | deg | fs cload=1e-10 iload=0.0002 | 90.434 | 121.13 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 208.63 | mV | fs cload=0 | 84.961 | 208.63 | missed on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 295.87 | mV | fs cload=0 | 207.33 | 295.87 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.42277 | % | fs cload=1e-10 | 0.15324 | 0.42277 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0031318 | % | fs cload=1e-10 rload=120 | 0.00313 | 0.0031318 | met on the schematic |
+| Highest output above its settled value after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA), as a share of the settled value; startup_overshoot's limit, which is read at 1 uA | at most 5 | 0.10659 | % | fs cload=1e-10 rload=120 | 0.10634 | 0.10659 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 640.73 | uA | fs | 640.73 | 640.73 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.415 | deg | fs cload=1e-10 iload=0.0002 | 90.415 | 121.83 | met on the schematic |
 
 Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/fs/spec
 
@@ -177,25 +178,26 @@ Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.2368 | uA | tt_rwcs_cbcs | 1.2368 | 1.2368 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 1.2369 | uA | tt_rwcs_cbcs | 1.2369 | 1.2369 | met on the schematic |
 | Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 7.53 | uA | tt_rwcs_cbcs | 7.53 | 7.53 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.395 | deg | tt_rwcs_cbcs cload=1e-10 iload=1e-06 | 86.395 | 90.715 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 409.71 | mV | tt_rwcs_cbcs | 409.71 | 409.71 | missed on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.10434 | % | tt_rwcs_cbcs | 0.10434 | 0.10434 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 409.71 | mV | tt_rwcs_cbcs | 409.71 | 409.71 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.874 | mV | tt_rwcs_cbcs | 1.874 | 1.874 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.11742 | % | tt_rwcs_cbcs | 0.11742 | 0.11742 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.11742 | % | tt_rwcs_cbcs | 0.11742 | 0.11742 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 46.172 | dB | tt_rwcs_cbcs cload=0 vdd=3.0 | 46.172 | 46.548 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.024566 | % | tt_rwcs_cbcs cload=0 | 0.021178 | 0.024566 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.0012502 | % | tt_rwcs_cbcs cload=0 | 0.0012502 | 0.0012502 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.428 | deg | tt_rwcs_cbcs cload=1e-10 iload=1e-06 | 86.428 | 90.649 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 376.99 | mV | tt_rwcs_cbcs | 376.99 | 376.99 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.10142 | % | tt_rwcs_cbcs | 0.10142 | 0.10142 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 376.99 | mV | tt_rwcs_cbcs | 376.99 | 376.99 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.841 | mV | tt_rwcs_cbcs | 1.841 | 1.841 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.1135 | % | tt_rwcs_cbcs | 0.1135 | 0.1135 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.1135 | % | tt_rwcs_cbcs | 0.1135 | 0.1135 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 46.258 | dB | tt_rwcs_cbcs cload=1e-10 vdd=3.0 | 46.258 | 46.63 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.0336 | % | tt_rwcs_cbcs cload=0 | 0.031022 | 0.0336 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.0014169 | % | tt_rwcs_cbcs cload=0 | 0.0014169 | 0.0014169 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 31.583 | nA | tt_rwcs_cbcs | 31.583 | 31.583 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 176.87 | mV | tt_rwcs_cbcs cload=0 | 146.41 | 176.87 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 318.18 | mV | tt_rwcs_cbcs cload=0 | 224.37 | 318.18 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.58235 | % | tt_rwcs_cbcs cload=1e-10 | 0.20315 | 0.58235 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0031769 | % | tt_rwcs_cbcs cload=0 rload=120 | 0.0031277 | 0.0031769 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 491.7 | uA | tt_rwcs_cbcs | 491.7 | 491.7 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.161 | deg | tt_rwcs_cbcs cload=1e-10 iload=0.0002 | 90.161 | 116.83 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 194.39 | mV | tt_rwcs_cbcs cload=0 | 159.06 | 194.39 | met on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 320.65 | mV | tt_rwcs_cbcs cload=0 | 225.84 | 320.65 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.60564 | % | tt_rwcs_cbcs cload=1e-10 | 0.2091 | 0.60564 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.0060074 | % | tt_rwcs_cbcs cload=0 rload=120 | 0.0059901 | 0.0060074 | met on the schematic |
+| Highest output above its settled value after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA), as a share of the settled value; startup_overshoot's limit, which is read at 1 uA | at most 5 | 0.13534 | % | tt_rwcs_cbcs cload=1e-10 rload=120 | 0.13492 | 0.13534 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 492.11 | uA | tt_rwcs_cbcs | 492.11 | 492.11 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.141 | deg | tt_rwcs_cbcs cload=1e-10 iload=0.0002 | 90.141 | 117.83 | met on the schematic |
 
 Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/tt_rwcs_cbcs/spec
 
@@ -203,25 +205,26 @@ Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 2.1351 | uA | tt_rbcs_cwcs | 2.1351 | 2.1351 | met on the schematic |
+| No-load quiescent current with the divider included, as the mean VIN current with no external load in a transient after start-up | at most 3.5 | 2.1352 | uA | tt_rbcs_cwcs | 2.1352 | 2.1352 | met on the schematic |
 | Ground current at 10 mA load, as the mean VIN current less the load current in a transient after the load settles | at most 20 | 11.01 | uA | tt_rbcs_cwcs | 11.01 | 11.01 | met on the schematic (stretch) |
-| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.934 | deg | tt_rbcs_cwcs cload=1e-10 iload=1e-06 | 86.934 | 102.2 | met on the schematic |
-| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 326.54 | mV | tt_rbcs_cwcs | 326.54 | 326.54 | met on the schematic |
-| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.14009 | % | tt_rbcs_cwcs | 0.14009 | 0.14009 | met on the schematic |
-| Output undershoot for the same load step as a stretch goal | at most 200 | 326.54 | mV | tt_rbcs_cwcs | 326.54 | 326.54 | missed on the schematic (stretch) |
-| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.211 | mV | tt_rbcs_cwcs | 1.211 | 1.211 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.084 | % | tt_rbcs_cwcs | 0.084 | 0.084 | met on the schematic |
-| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.084 | % | tt_rbcs_cwcs | 0.084 | 0.084 | met on the schematic |
-| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 45.522 | dB | tt_rbcs_cwcs cload=0 vdd=1.8 | 45.522 | 45.666 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.010653 | % | tt_rbcs_cwcs cload=0 | 0.010032 | 0.010653 | met on the schematic |
-| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.00066672 | % | tt_rbcs_cwcs cload=0 | 0.00066672 | 0.00066672 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method, at 1 uA, 100 uA and 10 mA into 0 and 100 pF | at least 45 | 86.968 | deg | tt_rbcs_cwcs cload=1e-10 iload=1e-06 | 86.968 | 102.26 | met on the schematic |
+| Output undershoot below the settled output for a load step from 1 uA to 10 mA with a 1 us edge into 100 pF | at most 400 | 323.73 | mV | tt_rbcs_cwcs | 323.73 | 323.73 | met on the schematic |
+| Largest output deviation from its settled value at 10 mA, from 10 us after the start of the 1 us edge to the end of the step | at most 1 | 0.1381 | % | tt_rbcs_cwcs | 0.1381 | 0.1381 | met on the schematic |
+| Output undershoot for the same load step as a stretch goal | at most 200 | 323.73 | mV | tt_rbcs_cwcs | 323.73 | 323.73 | missed on the schematic (stretch) |
+| Highest less lowest output over load currents from 1 uA to 10 mA at the corner's VIN | at most 5 | 1.188 | mV | tt_rbcs_cwcs | 1.188 | 1.188 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA, without mismatch | at most 1 | 0.080333 | % | tt_rbcs_cwcs | 0.080333 | 0.080333 | met on the schematic |
+| Largest output error from 1.2 V over load currents from 1 uA to 10 mA at the corner's VIN, without mismatch | at most 2 | 0.080333 | % | tt_rbcs_cwcs | 0.080333 | 0.080333 | met on the schematic |
+| Rejection of a VIN ripple at 10 kHz with a 10 mA load, as 20 log10 of VIN over VOUT | at least 30 | 45.563 | dB | tt_rbcs_cwcs cload=0 vdd=1.8 | 45.563 | 45.713 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V at 1 uA load | at most 2 | 0.012422 | % | tt_rbcs_cwcs cload=0 | 0.012411 | 0.012422 | met on the schematic |
+| Highest output above its settled value after the same VIN ramp, as a share of the settled value | at most 5 | 0.00075006 | % | tt_rbcs_cwcs cload=1e-10 | 0.00075006 | 0.00075006 | met on the schematic |
 | Reference branch current of the self-biased current source 40 us after a 10 us VIN ramp from 0 V, all nodes starting at 0 V | at least 10 | 56.156 | nA | tt_rbcs_cwcs | 56.156 | 56.156 | met on the schematic |
-| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 199.94 | mV | tt_rbcs_cwcs cload=0 | 88.96 | 199.94 | met on the schematic |
-| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 278.79 | mV | tt_rbcs_cwcs cload=0 | 185.62 | 278.79 | met on the schematic |
-| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.19395 | % | tt_rbcs_cwcs cload=1e-10 | 0.032234 | 0.19395 | met on the schematic |
-| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00059845 | % | tt_rbcs_cwcs cload=1e-10 rload=120 | 0.0005869 | 0.00059845 | met on the schematic |
-| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 857.95 | uA | tt_rbcs_cwcs | 857.95 | 857.95 | met on the schematic |
-| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.813 | deg | tt_rbcs_cwcs cload=1e-10 iload=0.0005 | 90.813 | 135.41 | met on the schematic |
+| Highest output above its settled 10 mA value, from the start of the 1 uA to 10 mA step with a 1 us edge to the end of the step | at most 200 | 212.82 | mV | tt_rbcs_cwcs cload=0 | 90.979 | 212.82 | missed on the schematic |
+| Output overshoot above the settled output at 1 uA when the 10 mA load is released with a 1 us edge | at most 400 | 280.66 | mV | tt_rbcs_cwcs cload=0 | 218.31 | 280.66 | met on the schematic |
+| Largest output deviation from its settled 1 uA value, from 10 us after the start of the release edge to 50 us after it | at most 1 | 0.21383 | % | tt_rbcs_cwcs cload=1e-10 | 0.040309 | 0.21383 | met on the schematic |
+| Largest output deviation from its settled value from 50 us on, after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA) | at most 2 | 0.00055254 | % | tt_rbcs_cwcs cload=0 rload=120 | 0.00055238 | 0.00055254 | met on the schematic |
+| Highest output above its settled value after a 10 us VIN ramp from 0 V into a 120 ohm load (10 mA), as a share of the settled value; startup_overshoot's limit, which is read at 1 uA | at most 5 | 0.27767 | % | tt_rbcs_cwcs cload=1e-10 rload=120 | 0.27751 | 0.27767 | met on the schematic |
+| Sub pass current held by the second stage once the main pass conducts, read on a 2 mA plateau, so that the 100 uA stability point stays in the two-stage mode | at least 200, at most 1000 | 858.12 | uA | tt_rbcs_cwcs | 858.12 | 858.12 | met on the schematic |
+| Phase margin of the regulation loop by Tian's method through the change from two to three stages | at least 45 | 90.792 | deg | tt_rbcs_cwcs cload=1e-10 iload=0.0005 | 90.792 | 134.67 | met on the schematic |
 
 Not a sign-off. Schematic of ldo_bias, ldo_pass_main, ldo_divider; runs in build/crossings/tt_rbcs_cwcs/spec
 
