@@ -485,3 +485,11 @@ finger of that sink narrowed from 5 to 4 um (half a unit) gave 237.7 mV
 again, so the boost, which barely moves within the first ring, is not what
 moved it.
 
+
+**The release clamp against the first ring.** On copies of the fast_hot
+deck with no load capacitor from the CI run of 2026-12-22, the discharge
+clamp on vout (kicked through 0.6 pF) was doubled, made four and eight
+times as wide: load_step_overshoot went from 237.7 to 227.0, 215.4 and
+204.3 mV, and a second kick capacitor alone gave 237.1 mV. The clamp's idle
+current grows with its width, and even eight times does not reach 200 mV, so
+the clamp was left as it is; the row stays out of reach.
