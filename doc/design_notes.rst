@@ -426,19 +426,25 @@ of vref. While start is high, ldo_ffota's pull-down boost is held off and a
 fixed 5 I_B pulls vo2 down instead, so that under a heavy load the main pass
 comes on at about 5 I_B over Cm, a slew that stage1 follows. In regulation
 start is low and both new parts carry nothing. On copies of the extracted
-netlist with the new devices added, the loaded start-up overshoot fell to
+netlist with the new devices added (the set device then 1 um and the keepers
+0.3/4 um), the loaded start-up overshoot fell to
 at most 0.41 % over ss at -40 C from 1.5 to 3.0 V, ss at 27 C, 3.0 V and
-85 C, 1.5 V, tt, ff at the three ff crossings, sf, fs and both passive
-crossings of tt, with CL 0 and 100 pF where run; the unloaded start-up at
-fast_hot stayed at 3.4 %. Drawn and extracted, ``signoff sim
+85 C, 1.5 V, tt, sf, fs and both passive crossings of tt, and to at most
+1.54 % with ff devices (fast_hot, -40 C at 3.0 V and 85 C at 1.5 V; 1.44 to
+2.02 % before), with CL 0 and 100 pF where run; the unloaded start-up at
+fast_hot stayed at 3.4 %. As first drawn (those sizes, in the rows of
+mainhold's latch), ``signoff sim
 signoff/ldo.toml startup --corner slow_cold --at temp=-40 --at vdd=3.0
 --at rload=120 --at cload=0`` gives 0.21 %, with vout at 1.2 V about 18 us
-after the ramp starts and start cleared at about 21 us.
+after the ramp starts and start cleared at about 21 us. With the final
+sizes and placement, the signoff run of 2026-12-22 gives 0.19 % there and
+make crossings of the same day at most 1.54 % over the eight crossings.
 
 **The latch's own flip.** With the set device of start at 1 um and its
 keepers at 0.3/4 um, as in the latch of mainhold, ngspice stopped with a
-time step too small in one of 30 mismatch samples at tt in the ion bench,
-twice with different draws, each time near 17.9 us while start fell slowly:
+time step too small in one of 30 mismatch samples at tt in the ion bench
+(sample 8), and with the set device widened to 4 um alone in another
+(sample 25), each time near 17.9 us while start fell slowly:
 near rises at a few nA, and the set device and the keeper fought for
 microseconds near the latch's trip point. Removing any one of the new
 devices from that sample's deck let it run, so the stall is numerical, but
@@ -465,10 +471,11 @@ pushed the balance that sets I_ON to the sub pass's saturation.
 **Fix.** The boost's sink is 5 units of its bias instead of 4, 3.1 times
 the cross device's current, which moves its threshold by an estimated
 n UT ln(3.1/2.5), about 7 mV at fb at 27 C. On the same sample's deck one
-more unit alone brought I_ON to 348 uA. Drawn and extracted, ``signoff sim
-signoff/ldo.toml ion --corner slow_cold --samples 30`` gives 301 to 424 uA
-over the 30 samples (the samples are not the same draws as before, since
-the extracted netlist changed). The release rows moved by less than 2 mV at
+more unit alone brought I_ON to 348 uA. Drawn with the start latch as it
+then was, ``signoff sim signoff/ldo.toml ion --corner slow_cold --samples
+30`` gave 301 to 424 uA over the 30 samples (not the same draws as before,
+since the extracted netlist changed); the signoff run of 2026-12-22 with
+the final layout gives 261 to 400 uA there. The release rows moved by less than 2 mV at
 fast_hot (load_release_overshoot 343.8 mV with no load capacitor).
 
 **Placing the start latch.** Drawn first at the ends of the two rows of

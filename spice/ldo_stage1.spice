@@ -108,10 +108,10 @@ xholdvo2 vo2 mainhold vin vin sg13_hv_pmos w=4u l=0.4u    $ strong, outruns the 
 * the pull-up boost of stage2: 38 % of overshoot at ss, -40 C, 3.0 V into
 * 120 ohm (Design notes, Loaded start-up relaxation).
 xstartreset start hold vin vin sg13_hv_pmos w=1u l=0.4u    $ sets start while the bias is dead
-xstartset start near vss vss sg13_hv_nmos w=4u l=0.45u    $ clears it at the first near, wide so that start flips soon after near rises instead of lingering near its trip point, where ngspice lost its time step in one mismatch sample
+xstartset start near vss vss sg13_hv_nmos w=4u l=0.45u    $ clears it at the first near; wide, with weak keepers, so that start flips soon after near rises
 xstartinvp startb start vin vin sg13_hv_pmos w=1u l=0.4u
 xstartinvn startb start vss vss sg13_hv_nmos w=1u l=0.45u
-xstartkeepp start startb vin vin sg13_hv_pmos w=0.3u l=8u    $ weaker than the keeper of q, so that the flip at the first near is short
+xstartkeepp start startb vin vin sg13_hv_pmos w=0.3u l=8u    $ weaker than the keeper of q: at 0.3/4 um, start lingered near its trip point and ngspice lost its time step in mismatch samples
 xstartkeepn start startb vss vss sg13_hv_nmos w=0.3u l=8u
 xstartpull vo2 start startpd vss sg13_hv_nmos w=1u l=0.45u    $ switch, on in the start phase
 xstartsink startpd nbias vss vss sg13_hv_nmos w=10u l=4u    $ 5 units of nbias, 200 nA at tt
