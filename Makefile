@@ -6,7 +6,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 
 CROSSINGS := ss_hot_low ss_cold_high ff_cold_high ff_hot_low sf fs tt_rwcs_cbcs tt_rbcs_cwcs
 
-.PHONY: sim review crossings test tests signoff pending clean layout layout-png
+.PHONY: sim review crossings datasheet sweeps test tests signoff pending clean layout layout-png
 
 # Run every bench at the typical corner and print the figures
 sim:
@@ -29,6 +29,20 @@ crossings:
 	    || echo "crossing $$corner: a row missed or a run gave no figure (see the record)"; \
 	done
 	python3 benches/crossings_record.py build/crossings doc/crossings.md
+
+# Plot the benches at the corners and write doc/datasheet.md from the last
+# signoff run, and its results table into README.md
+datasheet:
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  test -f build/signoff/$$name/spec/values.csv \
+	    || { echo "no figures of signoff run $$config in build/signoff/$$name: run make signoff first"; exit 1; }; \
+	done
+	python3 model/datasheet.py
+
+# Run the long sweeps that CI cannot hold and record them in doc/sweeps.md
+sweeps:
+	python3 benches/sweeps.py
 
 # Run what CI runs
 test: tests signoff pending

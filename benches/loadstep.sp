@@ -62,5 +62,11 @@ echo "release_mv = $&release"
 echo "release_settle_pct = $&releasepct"
 echo "release_settle_us = $&releasesettle"
 echo "vo2_slew_vus = $&slew"
+
+* write the output over the step and release for the datasheet
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata loadstep.dat v(vout)
 .endc
 .end

@@ -89,5 +89,11 @@ if divider > 0
   echo "divider_ratio_1mhz = $&divratio"
   echo "divider_phase_1mhz_deg = $&divphase"
 end
+
+* write the loop gain for the datasheet
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata loop.dat gain phase
 .endc
 .end

@@ -40,5 +40,11 @@ ac dec 20 100 1meg
 let rejection = db(v(vin) / v(vout))
 meas ac psr find rejection at=10k
 echo "psr_db = $&psr"
+
+* write the rejection for the datasheet
+set wr_singlescale
+set wr_vecnames
+set numdgt=6
+wrdata psr.dat rejection
 .endc
 .end

@@ -500,3 +500,52 @@ times as wide: load_step_overshoot went from 237.7 to 227.0, 215.4 and
 204.3 mV, and a second kick capacitor alone gave 237.1 mV. The clamp's idle
 current grows with its width, and even eight times does not reach 200 mV, so
 the clamp was left as it is; the row stays out of reach.
+
+Operating points of the model's block runs
+------------------------------------------
+
+The model needs the forward path (ldo_bias, ldo_core and ldo_pass_main) at
+the regulator's operating point, but without the divider, so that the
+divider can be run alone. Three ways to get it failed before the one in use.
+
+**Forcing fb and vout.** With fb and vout forced by sources to the values of
+a closed-loop run at tt and 100 uA, vo1 went to 0.37 V and the forced
+source took 6.5 mA, because the forward path's DC gain from fb is so high
+that the difference between two netlists' solutions (14 uV) or the printed
+precision of fb already drives vo1 to a rail.
+
+**A DC-only loop break.** A 1 GH inductor from the divider to fb, with fb
+driven through 1 kF for AC, is a short at DC, but ``optran`` finds the
+operating point by a transient, through which the inductor carries no
+current: fb stayed at 0 V and vout at VIN. A plain ``op`` without
+``optran`` landed with stage1's start latch set and vout at 0.62 V, and
+switching the inductor after a first operating point made ngspice lose it.
+
+**Fix.** The forward path is closed by a noiseless ideal divider (two
+resistors with ``noisy=0``, each half of the real divider's measured
+resistance, so beta is 0.5 and vout sees the same load), and the block run
+reads fb - vref. The operating point comes from ``optran`` as in the
+benches, and each run refuses one whose vout is not twice vref plus the
+offset or is more than 2 % from 1.2 V.
+
+**Settling of the level.** ``optran`` uses the end of its transient as the
+operating point, without a Newton step after it. At tt and 10 mA the
+offset read -15 uV after 60 us, +61 uV after 40 us and +325 uV after 30 us,
+against -10 uV after 400 us and -9 uV after 1 ms. The leakage-fed gates of
+the release detector's mirrors (``strong`` of ldo_discharge, ``rpull`` of
+stage1) decay over milliseconds with picoamperes, and vout crept from
+1.19971 V at 60 us to 1.19999 V at 1.5 ms in a 3 ms transient at tt and
+100 uA. The regulation figures take 300 us, the noise and mismatch runs,
+which read no level that finely, 60 us. Steps of 200 ns in the 300 us
+power-up stopped at fast_hot and 10 mA with 'timestep too small', and 100 ns
+stopped the regulator's power-up to 3.0 V at tt in the line curve of
+``make sweeps``, which therefore takes 50 ns.
+
+**The same tail in the benches.** dcreg reads the output on 20 us plateaus
+of a load staircase, and the first line curve of ``make sweeps`` on 20 us
+steps of VIN. At tt they gave 1.62 mV over the load and 2.02 mV over VIN
+at 100 uA, mostly on the plateau that follows a step (2 mA, and VIN 1.5 V
+after a fall from 1.8 V). From settled operating points the model gives
+0.025 mV and 0.005 mV at tt. The locked load_regulation row (at most 5 mV)
+is met by the transient figure, which stays as it is and is the pessimistic
+one. The sweeps now read settled operating points.

@@ -392,3 +392,72 @@ its sink was raised); and a relaxation of the loaded start-up at ss with VIN
 above 1.8 V, between the OTA's pull-down boost and stage2's pull-up boost
 while stage1 was cut off by cc (rows startup_loaded_overshoot and
 startup_loaded_overshoot_cold_high, met with stage1's start latch).
+
+Review of the model
+-------------------
+
+The model and its two benches were reviewed from their block runs at the
+three corners and from the planted divider fault. Each case below failed in
+a first cut of the model bench, or could have passed for a wrong reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - M1
+     - The forward path run open, with fb and vout forced to a closed-loop
+       solution, railed vo1 (0.37 V, 6.5 mA at tt and 100 uA).
+     - no parameter at all
+     - The forward path is closed by a noiseless ideal divider of the real
+       one's resistance, and reads fb - vref.
+     - each fixture run refuses a vout that is not (vref + x) / 0.5 or is
+       off 1.2 V by more than 2 %
+   * - M2
+     - ``optran`` gives the end of its transient as the operating point;
+       after 30 us the offset at 10 mA was 0.33 mV off its value at 1 ms.
+     - regulation figures of tenths of a millivolt wrong
+     - Regulation points take a 300 us power-up (within 2 uV of 1 ms at tt
+       and 10 mA), the noise and mismatch runs 60 us.
+     - bench model; the 1 ms comparison was run once, by hand, at tt and
+       10 mA only
+   * - M3
+     - The per-device noise of the extracted core has no block in its
+       device names (X0 to X377).
+     - no split of the noise by block
+     - Each device's block is taken from the prefixes of the inner nets that
+       it touches (xstage1\_, xffota\_, xstage2\_, xdischarge\_), cc and ccp
+       count for stage1, and the device on vout, vo1 and vin is the sub pass.
+     - tests/test_model.py (tests/cases/core_nets.spice)
+   * - M4
+     - A check that the regulator sits at 1.2 V would end the run of a
+       slipped divider in an error, and the fault would be caught by a
+       crash, which is no catch.
+     - the model fault proves nothing
+     - The transistor runs are checked against the model's own level,
+       (vref + x) / beta from the block runs.
+     - fault divider_ratio_slip fails model_output_voltage with a figure
+       (bench model_level, under a minute, so that the fault does not
+       repeat the model bench, which takes about ten minutes at tt)
+   * - M5
+     - KLU breaks .noise, and a resistor model without thermal noise would
+       leave the divider out of the sum.
+     - noise figure low
+     - Noise decks drop ``klu`` from the corner's options, and the divider's
+       run is refused unless its noise on fb is within 0.7 to 1.4 times
+       sqrt(4kT Rt||Rb).
+     - bench model, divider_thermal_ratio at every corner
+   * - M6
+     - The model's noise and the transistor .noise share one operating
+       point, and the model is a linear decomposition of it, so noise_model
+       agrees to hundredths of a dB and cannot see an operating point that
+       is wrong in both.
+     - noise_model checks the decomposition, not the bias
+     - No fix. The regulation figures are held against the settled
+       transistor curves of ``make sweeps``, and the operating point against
+       the rows of the regulator's own benches.
+     - doc/sweeps.md; rows load_regulation and output_voltage
