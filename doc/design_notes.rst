@@ -548,4 +548,7 @@ at 100 uA, mostly on the plateau that follows a step (2 mA, and VIN 1.5 V
 after a fall from 1.8 V). From settled operating points the model gives
 0.025 mV and 0.005 mV at tt. The locked load_regulation row (at most 5 mV)
 is met by the transient figure, which stays as it is and is the pessimistic
-one. The sweeps now read settled operating points.
+one. The sweeps now read settled operating points, and ``make sweeps`` of
+2026-12-23 gives spreads of 0.03, 0.05 and 0.89 mV over the load at tt,
+slow_cold and fast_hot (model 0.025, 0.045 and 0.89 mV) and 0.00, 0.01 and
+0.39 mV over VIN at 100 uA (model 0.005, 0.005 and 0.39 mV).

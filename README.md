@@ -117,7 +117,12 @@ and 100 uA it gives 778, 905 and 632 nV/rtHz at tt, slow_cold and fast_hot,
 within 0.004 dB of transistor .noise of the whole regulator, with stage1 the
 largest part (691 nV/rtHz at tt) ahead of the bias and the divider. Its
 untrimmed output error at tt is 1.43 % (|mean| + 3 sigma), against -1.26 to
-1.44 % from 30 transistor samples and 1.37 % from 200 (doc/sweeps.md). The
+1.44 % from 30 transistor samples and 1.37 % from 200 (doc/sweeps.md). Its
+load regulation (0.025, 0.045 and 0.89 mV) and line regulation at 100 uA
+(0.005, 0.005 and 0.39 mV) match the settled transistor curves of `make
+sweeps` of 2026-12-23 (0.03, 0.05 and 0.89 mV; 0.00, 0.01 and 0.39 mV). The
+row load_regulation reads 1.3 to 1.6 mV because dcreg reads 20 us plateaus
+of a transient, which still hold settling tails. The
 planted fault `divider_ratio_slip` (the fb tap one segment down the divider)
 is caught by model_output_voltage through the divider's block run.
 

@@ -195,7 +195,7 @@ The output noise density of the model (dashed) and of the transistors (solid) at
 ## Model
 
 The model (model/ldo_model.py) takes its parameters from block runs at the corner being judged, run by
-model/bench.py as the signoff benches model and model_mismatch. The divider is run alone, for its ratio,
+model/bench.py as the signoff benches model and model_level. The divider is run alone, for its ratio,
 its halves, its transfer and the noise on fb. The forward path (ldo_bias, ldo_core and ldo_pass_main) is
 closed by a noiseless ideal divider of the same resistance, which gives the offset fb - vref that it needs
 at each load and VIN, its gain and its input-referred noise by block. The output then follows as
@@ -207,9 +207,10 @@ at each load and VIN, its gain and its input-referred noise by block. The output
   feedforward OTA, the bias and the rest), the divider and the 10 kohm source of vref added in power, times
   the closed-loop gain A / (1 + beta A), with A from the fixture and beta(f) from the divider.
 
-The model's figures are held by the rows model_output_error, model_load_regulation,
-model_line_regulation and noise_model. The planted fault divider_ratio_slip moves the fb tap one
-segment down the divider, and the model sees it through the divider's run (model_output_error fails).
+The model's figures are held by the rows model_output_error, model_output_voltage,
+model_load_regulation, model_line_regulation and noise_model. The mismatch draw runs at tt alone.
+The planted fault divider_ratio_slip moves the fb tap one segment down the divider, and the model
+sees it through the divider's run (model_output_voltage fails).
 
 | Figure | model, tt | model, slow_cold | model, fast_hot | transistors, tt | transistors, slow_cold | transistors, fast_hot |
 |---|---|---|---|---|---|---|
@@ -217,7 +218,7 @@ segment down the divider, and the model sees it through the divider's run (model
 | Load regulation, 1 uA to 10 mA (mV) | 0.0251 | 0.0454 | 0.89 | 1.62 | 1.45 | 1.29 |
 | Untrimmed output error, abs(mean) + 3 sigma (%) | 1.43 |  |  | -1.26 to 1.44 |  |  |
 
-The noise figures come from the model bench's own transistor .noise run at the same corner, from `signoff sim signoff/ldo.toml model --corner tt,slow_cold,fast_hot --at span=1 -j 3 --out build/datasheet/model` of 2026-12-23. The other figures are those of the last signoff run. The transistor figure of the load regulation is read on 20 us plateaus of a transient, whose settling tails reach about 1.6 mV; the model's comes from settled operating points.
+The noise figures come from the model bench's own transistor .noise run at the same corner, from `signoff sim signoff/ldo.toml model --corner tt,slow_cold,fast_hot --at span=1 -j 3 --out build/datasheet/model` of 2026-12-23. The other figures are those of the last signoff run. The transistor figure of the load regulation is read on 20 us plateaus of a transient, whose settling tails reach about 1.6 mV; the model's comes from settled operating points, as do the transistor curves of load and line regulation in doc/sweeps.md.
 
 Every figure of the model bench at each corner, from `signoff sim signoff/ldo.toml model --corner tt,slow_cold,fast_hot --at span=1 -j 3 --out build/datasheet/model` of 2026-12-23.
 

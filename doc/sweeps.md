@@ -4,7 +4,7 @@
 
 These sweeps are longer than CI can hold. `make sweeps` runs them with `signoff sim` on the
 regulator with the extracted core, three ngspice runs at a time, and writes this record.
-The last runs took 52 minutes in all. Each section names the command that made it,
+The last runs took 62 minutes in all. Each section names the command that made it,
 and every run that gave no figure is listed at the end.
 
 ## Supply rejection from 10 Hz to 10 MHz
@@ -79,11 +79,21 @@ The red lines are the limits.
 
 ## Output noise from 10 Hz to 10 MHz
 
-The sweep ran nothing, see the end of this record.
+The output noise density of the model and of transistor .noise, from the model bench, in nV/rtHz, and the noise voltage over 10 Hz to 10 MHz in uV.
 
-From `signoff sim signoff/ldo.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/sweeps/noise` of 2026-12-23, 0.0 minutes.
+From `signoff sim signoff/ldo.toml model --corner tt,slow_cold,fast_hot --at span=1 -j 3 --out build/sweeps/noise` of 2026-12-23, 9.9 minutes.
 
+| Corner | From | 10 Hz | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 10 MHz | 10 Hz to 10 MHz (uV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | model | 5471 | 852 | 778 | 536 | 130 | 3.62 | 410 |
+| tt | transistors | 5471 | 852 | 778 | 536 | 127 | 3.62 | 409 |
+| slow_cold | model | 5308 | 927 | 905 | 422 | 109 | 2.91 | 361 |
+| slow_cold | transistors | 5307 | 927 | 906 | 422 | 109 | 2.9 | 360 |
+| fast_hot | model | 5408 | 741 | 632 | 609 | 158 | 4.56 | 437 |
+| fast_hot | transistors | 5408 | 741 | 632 | 609 | 152 | 4.56 | 436 |
+
+![Output noise](sweeps_noise.png)
 
 ## Runs that gave no figure
 
-- noise: `signoff sim signoff/ldo.toml model --corner tt,slow_cold,fast_hot -j 3 --out build/sweeps/noise` ran nothing: SIGNOFF ERROR: there is no bench model; there are: quiescent, loop, loadstep, dcreg, psr, accuracy, startup, biasstart, ion, stage1, ffota, stage2
+Every run gave its figures.
