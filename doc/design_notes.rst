@@ -507,6 +507,8 @@ Operating points of the model's block runs
 The model needs the forward path (ldo_bias, ldo_core and ldo_pass_main) at
 the regulator's operating point, but without the divider, so that the
 divider can be run alone. Three ways to get it failed before the one in use.
+The figures of this note come from decks of the model bench run by hand at
+the corner named, with the extracted core, unless they name a signoff run.
 
 **Forcing fb and vout.** With fb and vout forced by sources to the values of
 a closed-loop run at tt and 100 uA, vo1 went to 0.37 V and the forced
@@ -526,12 +528,16 @@ resistors with ``noisy=0``, each half of the real divider's measured
 resistance, so beta is 0.5 and vout sees the same load), and the block run
 reads fb - vref. The operating point comes from ``optran`` as in the
 benches, and each run refuses one whose vout is not twice vref plus the
-offset or is more than 2 % from 1.2 V.
+offset or is more than 2 % from 1.2 V. The run that gives the gain also
+runs on for 20 us and is refused if vout moves by more than 5 mV, as the
+loop bench does, because an operating point alone cannot show ringing.
 
 **Settling of the level.** ``optran`` uses the end of its transient as the
 operating point, without a Newton step after it. At tt and 10 mA the
-offset read -15 uV after 60 us, +61 uV after 40 us and +325 uV after 30 us,
-against -10 uV after 400 us and -9 uV after 1 ms. The leakage-fed gates of
+offset read -15 uV after 60 us (50 ns steps), +61 uV after 40 us (100 ns)
+and +325 uV after 30 us (200 ns), against -10 uV after 400 us and -9 uV
+after 1 ms; the bench's 300 us power-up (100 ns) gives -10.6 uV in the
+signoff run of 2026-12-23. The leakage-fed gates of
 the release detector's mirrors (``strong`` of ldo_discharge, ``rpull`` of
 stage1) decay over milliseconds with picoamperes, and vout crept from
 1.19971 V at 60 us to 1.19999 V at 1.5 ms in a 3 ms transient at tt and

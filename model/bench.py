@@ -103,7 +103,7 @@ def regulation_and_noise(corner, environment):
     def part(name):
         return ldo_model.at_frequency(frequency, parts.get(name, 0 * frequency), NOISE_FREQUENCY) * 1e9
 
-    # regulation and level
+    # regulation
     levels = [ldo_model.regulation(offsets[REGULATION_LOADS_A[0]], offsets[load], ratio) for load in REGULATION_LOADS_A]
     figures = {
         "noise_delta_db": ldo_model.delta_db(noise_model, noise_transistor),
@@ -124,7 +124,6 @@ def regulation_and_noise(corner, environment):
     record = {
         "corner": corner.name,
         "figures": figures,
-        "nominal": (ratio, half, offsets[NOISE_LOAD_A]),
         "regulation": {"load_a": list(REGULATION_LOADS_A), "vout_change_v": levels},
         "noise": {
             "frequency_hz": frequency.tolist(),
@@ -133,7 +132,7 @@ def regulation_and_noise(corner, environment):
             "parts": {name: values.tolist() for name, values in parts.items()},
         },
     }
-    return figures, record, "model.json"
+    return figures, record, (ratio, half, offsets[NOISE_LOAD_A])
 
 
 def mismatch(corner, ratio, half, offset):
@@ -170,7 +169,7 @@ def level(corner, _environment):
     output = ldo_model.output_voltage(corner.vref, offset, ratio)
     figures = {"error_pct": abs(100 * (output / VOUT - 1)), "vout_v": output, "offset_mv": offset * 1e3,
                "divider_ratio": ratio}
-    return figures, {"corner": corner.name, "figures": figures}, "level.json"
+    return figures, {"corner": corner.name, "figures": figures}
 
 
 def main(arguments, environment):
@@ -178,14 +177,15 @@ def main(arguments, environment):
     corner = blocks.Corner(environment)
     if arguments == ["level"]:
         say(f"output level at corner {corner.name}, VIN {corner.vdd} V, {corner.temp} C")
-        figures, record, name = level(corner, environment)
+        figures, record = level(corner, environment)
+        name = "level.json"
     elif not arguments or len(arguments) == 2 and arguments[0] == "--mismatch-at":
         say(f"regulation and noise at corner {corner.name}, VIN {corner.vdd} V, {corner.temp} C")
-        figures, record, name = regulation_and_noise(corner, environment)
+        figures, record, nominal = regulation_and_noise(corner, environment)
         if arguments and corner.name == arguments[1]:
-            drawn, record["mismatch"] = mismatch(corner, *record.pop("nominal"))
+            drawn, record["mismatch"] = mismatch(corner, *nominal)
             figures.update(drawn)
-        record.pop("nominal", None)
+        name = "model.json"
     else:
         raise ValueError("usage: bench.py [level | --mismatch-at CORNER]")
     (corner.folder / name).write_text(json.dumps(record, indent=1) + "\n")

@@ -77,8 +77,7 @@ xdivider vout fb 0 ldo_divider
 .control
 {DIVIDER_OPERATING_POINT}ac {frequencies}
 let transfer = v(fb) / v(vout)
-let admittance = -i(vtop)
-write divider_ac.raw transfer admittance
+write divider_ac.raw transfer
 noise v(fb) vtop {frequencies}
 setplot noise1
 write divider_noise.raw onoise_spectrum
@@ -89,7 +88,7 @@ write divider_noise.raw onoise_spectrum
     ac = spice.read_raw(corner.folder / "runs" / "divider_ac.raw")
     noise = spice.read_raw(corner.folder / "runs" / "divider_noise.raw")
     return {"ratio": ratio, "top": top, "bottom": bottom, "frequency": ac["frequency"].real,
-            "transfer": ac["transfer"], "admittance": ac["admittance"], "noise": noise["onoise_spectrum"].real}
+            "transfer": ac["transfer"], "noise": noise["onoise_spectrum"].real}
 
 
 def divider_halves(corner, vout, seed=None):
@@ -135,26 +134,35 @@ cload vout 0 {LOAD_CAPACITANCE}
 OPERATING_ECHO = """op
 let offset = v(fb) - v(vref)
 let level = v(vout)
-let gate = v(vo2)
 echo "offset_v = $&offset"
 echo "vout_v = $&level"
-echo "vo2_v = $&gate"
 """
 
 
 def forward_offset(corner, name, vin, load_ohm, half_ohm, seed=None, frequencies=None, start=QUICK):
     """fb - vref that the forward path needs to carry a load; the fixture's vout checks the run.
 
-    With frequencies, the fixture's closed-loop gain from vref is written to NAME.raw."""
+    With frequencies, the fixture's closed-loop gain from vref is written to NAME.raw, and the
+    fixture runs on for 20 us from its operating point, which is refused if vout rings."""
     analysis = OPERATING_ECHO
     if frequencies:
-        analysis += f"ac {frequencies}\nlet gain = v(vout)\nwrite {name}.raw gain\n"
+        analysis += f"""ac {frequencies}
+let gain = v(vout)
+write {name}.raw gain
+tran 20n 20u
+meas tran ripple pp v(vout) from=5u to=20u
+echo "ripple_v = $&ripple"
+"""
     body = fixture_body(corner, vin, load_ohm, half_ohm, analysis, start)
     _, values = corner.run(name, "LDO forward path in a noiseless fixture", body, seed=seed)
     offset, level = spice.figures(values, ["offset_v", "vout_v"], name)
     expected = 2 * (corner.vref + offset)
     if abs(level - expected) > 1e-3 or abs(level - 1.2) > 0.024:
         raise spice.SimulationError(f"{name}: vout {level:.4f} V is not in regulation, so its offset means nothing")
+    if frequencies:
+        ripple, = spice.figures(values, ["ripple_v"], name)
+        if ripple > 5e-3:
+            raise spice.SimulationError(f"{name}: vout rings by {ripple * 1e3:.2f} mV, so its gain and noise mean nothing")
     return offset
 
 

@@ -112,8 +112,8 @@ the step undershoot there is 377 mV (409.7 mV before).
 The model (model/ldo_model.py) predicts the output level, the untrimmed
 output error, load and line regulation and the output noise density from
 block runs at each corner: the divider alone, and the forward path (ldo_bias,
-ldo_core and ldo_pass_main) closed by a noiseless ideal divider. At 10 kHz
-and 100 uA it gives 778, 905 and 632 nV/rtHz at tt, slow_cold and fast_hot,
+ldo_core and ldo_pass_main) closed by a noiseless ideal divider. In the
+signoff run of 2026-12-23, at 10 kHz and 100 uA, it gives 778, 905 and 632 nV/rtHz at tt, slow_cold and fast_hot,
 within 0.004 dB of transistor .noise of the whole regulator, with stage1 the
 largest part (691 nV/rtHz at tt) ahead of the bias and the divider. Its
 untrimmed output error at tt is 1.43 % (|mean| + 3 sigma), against -1.26 to

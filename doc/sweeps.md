@@ -34,7 +34,7 @@ Thin lines are VIN 1.8 V, thick lines 3.0 V, and dotted lines have no load capac
 
 ## Load regulation
 
-The settled output against the load at the corner's VIN, with 100 pF, in mV.
+The settled output against the load at the corner's VIN, with 100 pF, in mV. Each point is an operating point from a 300 us power-up, which cannot show ringing; the rows of the loop, load step and quiescent benches hold that.
 
 From `signoff sim benches/sweeps.toml load_curve --corner tt,slow_cold,fast_hot -j 3 --out build/sweeps/load` of 2026-12-23, 11.1 minutes.
 
@@ -48,7 +48,7 @@ From `signoff sim benches/sweeps.toml load_curve --corner tt,slow_cold,fast_hot 
 
 ## Line regulation
 
-The settled output against VIN at 100 uA (solid) and 10 mA (dashed), with 100 pF, in mV.
+The settled output against VIN at 100 uA (solid) and 10 mA (dashed), with 100 pF, in mV. Each point is an operating point from a 300 us power-up, which cannot show ringing.
 
 From `signoff sim benches/sweeps.toml line_curve --corner tt,slow_cold,fast_hot --at iload=1e-4,1e-2 -j 3 --out build/sweeps/line` of 2026-12-23, 20.2 minutes.
 
