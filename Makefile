@@ -4,9 +4,11 @@ BENCHES := quiescent loop loadstep dcreg psr accuracy startup biasstart ion
 BLOCKS := stage1 ffota stage2
 PYTHON_EXE ?= /opt/eda/bin/python3
 
+MISMATCH_BENCHES := loadstep loop dcreg startup quiescent psr
+
 CROSSINGS := ss_hot_low ss_cold_high ff_cold_high ff_hot_low sf fs tt_rwcs_cbcs tt_rbcs_cwcs
 
-.PHONY: sim review crossings datasheet sweeps test tests signoff pending clean layout layout-png
+.PHONY: sim review crossings mismatch datasheet sweeps test tests signoff pending clean layout layout-png
 
 # Run every bench at the typical corner and print the figures
 sim:
@@ -29,6 +31,14 @@ crossings:
 	    || echo "crossing $$corner: a row missed or a run gave no figure (see the record)"; \
 	done
 	python3 benches/crossings_record.py build/crossings doc/crossings.md
+
+# Run the rows met without mismatch over 10 fixed-seed samples at their worst
+# corners, and record the figures
+mismatch:
+	mkdir -p build
+	signoff sim benches/mismatch.toml $(MISMATCH_BENCHES) --samples 10 --out build/mismatch \
+	  > build/mismatch.log 2>&1 || echo "mismatch: a row missed or a run gave no figure (see the record)"
+	python3 benches/mismatch_record.py build/mismatch build/mismatch.log doc/mismatch.md
 
 # Plot the benches at the corners and write doc/datasheet.md from the last
 # signoff run, and its results table into README.md

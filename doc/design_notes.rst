@@ -501,6 +501,71 @@ times as wide: load_step_overshoot went from 237.7 to 227.0, 215.4 and
 current grows with its width, and even eight times does not reach 200 mV, so
 the clamp was left as it is; the row stays out of reach.
 
+Rows over mismatch
+------------------
+
+**Failure.** The rows of the load transient, the loop and the load
+regulation are judged without mismatch. ``make mismatch`` of 2026-12-23
+(benches/mismatch.toml, with the extracted core, recorded in
+doc/mismatch.md) repeats them over 10 fixed-seed samples at their worst
+corners, and five of them miss in some samples:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 14 44
+
+   * - Row over mismatch
+     - Limit
+     - Samples
+   * - load_step_undershoot, 100 pF
+     - 400 mV
+     - 344 to 502 mV at tt (2 of 10 over), 340 to 548 mV at slow_cold (4),
+       342 to 444 mV at fast_hot (1), 391 to 456 mV at ss, 85 C, 1.5 V (6)
+   * - load_release_settling
+     - 1 %
+     - 0.13 to 2.60 % at slow_cold, 100 pF (5 of 10 over), 0.19 to 1.06 %
+       at ss, 85 C, 1.5 V (1); every sample met with no load capacitor and
+       at fast_hot
+   * - phase_margin at 10 mA
+     - 45 deg
+     - 44.8 and 44.9 deg (100 pF and none) in sample 3 at slow_cold, 54.5 to
+       66.0 deg in the seven others, and 84.5 to 99.7 deg at fast_hot
+   * - load_regulation
+     - 5 mV
+     - 2.0 to 16.6 mV at tt and 1.3 to 13.7 mV at fast_hot (9 of 10 over at
+       each), against 1.3 to 1.6 mV without mismatch
+   * - load_step_overshoot, out of reach
+     - 200 mV
+     - 215 to 338 mV at fast_hot with no load capacitor (every sample over),
+       209 and 216 mV in two samples at 100 pF
+
+Met in every sample: load_step_settling, load_release_overshoot (at most
+394 mV), output_voltage (at most 1.56 %), the start-up rows at fast_hot,
+cold_high_ripple (at most 0.38 mV, no limit cycle), quiescent_current
+(1.38 to 1.64 uA) and psr (at least 37.2 dB, at slow_cold).
+
+Two samples of the loop bench at slow_cold read 420.5 and 428.4 deg. The
+bench takes 180 degrees plus the continuous phase at the last 0 dB
+crossing, and there the phase had gathered a turn, so their true margin is
+not read and a row of at least 45 degrees would pass them whatever it is.
+
+**What the waveforms show.** Reruns of the slow_cold decks of that run with
+vo1 and vo2 written. On the step, samples 4 (340 mV) and 8 (548 mV) follow
+each other through the first dip (0.86 V at 70.1 us). In sample 8, vo2
+passes 1.25 V about 30 ns later and falls at about a third of the rate (3.5
+against 11.2 V/us from 1.25 to 0.6 V), and vout dips to 0.65 V at 70.47 us
+while vo1 is pulled 0.15 V below vss through Cc. The fall of vo2 there comes from the feedforward OTA's pull-down boost,
+whose threshold (fb some 40 mV below vref) is a comparison of small devices,
+so it is the first suspect; it has not been traced to a device. Sample 8 is
+the worst for the step at every corner. On the release, sample 1 has vo1
+still at VIN 4 us after the edge while the discharge sinks take vout down to
+1.13 V, and vout then returns over about 20 us with vo1 near its settled
+level, at the bandwidth of the light-load loop (crossover about 28 kHz at
+slow_cold). The spread of the load regulation has not been traced either.
+
+**Fix.** None yet. Each of these stands in signoff/pending with its
+figures, and the rows are not met on every die until they are mended.
+
 Operating points of the model's block runs
 ------------------------------------------
 

@@ -109,6 +109,18 @@ The loaded start-up overshoots of 5.4 % (sf) and 6.5 % (tt with res wcs
 and cap bcs) of the run before the start latch are 0.14 % at most, and
 the step undershoot there is 377 mV (409.7 mV before).
 
+The table judges each row without mismatch unless it names its samples.
+`make mismatch` of 2026-12-23 repeated the rows of the load transient, the
+loop, the regulation, the start-up, the quiescent current and the supply
+rejection over 10 fixed-seed mismatch samples at their worst corners, with
+the extracted core (doc/mismatch.md). Five miss in some samples and stand in
+`signoff/pending`: load_step_undershoot (up to 548 mV at slow_cold, 7 of 30
+samples over 400 mV at the three corners), load_release_settling (up to
+2.6 % at slow_cold with 100 pF), phase_margin at 10 mA (44.8 deg in one
+sample at slow_cold), load_regulation (up to 16.6 mV at tt, 9 of 10
+samples over 5 mV) and the open load_step_overshoot (up to 338 mV at
+fast_hot). The rest held in every sample.
+
 The model (model/ldo_model.py) predicts the output level, the untrimmed
 output error, load and line regulation and the output noise density from
 block runs at each corner: the divider alone, and the forward path (ldo_bias,
@@ -149,6 +161,11 @@ each crossing of the specification's ranges outside the three corners, with
 the extracted core, and writes `doc/crossings.md` (about an hour on 8
 cores; misses are recorded, not fatal).
 
+`make mismatch` runs the rows of benches/mismatch.toml, which repeat rows
+that are judged without mismatch over 10 fixed-seed samples at their worst
+corners, and writes `doc/mismatch.md` (about half an hour on 8 cores;
+misses are recorded, not fatal).
+
 `make datasheet` writes `doc/datasheet.md` and its plots from the figures of
 the last `signoff run` of each configuration, so run `make signoff` first. It
 plots the load step, the loop gain and the supply rejection from its own
@@ -185,12 +202,12 @@ run that ends in SIGNOFF PASS is signed off.
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit per block: ldo (top), ldo_bias, ldo_core, ldo_stage1, ldo_stage2, ldo_ffota, ldo_pass_sub, ldo_discharge, ldo_pass_main, ldo_divider |
-| benches/ | ngspice decks, one per bench; the crossing corners (crossings.toml) and the generator of their record; the long sweeps (sweeps.toml) and their runner (sweeps.py) |
+| benches/ | ngspice decks, one per bench; the crossing corners (crossings.toml) and the generator of their record; the mismatch rows (mismatch.toml) and the generator of their record; the long sweeps (sweeps.toml) and their runner (sweeps.py) |
 | signoff/ | the configuration, the copied lock and the open items |
 | layout/ | the klayout.db script that draws ldo_core, and the script of its picture |
 | model/ | the error-and-noise model (ldo_model.py), its block runs (blocks.py, spice.py), the bench that signoff runs (bench.py), and the generator of the datasheet (datasheet.py) |
 | tests/ | tests of the benches against circuits with known figures (cases/), of the model's equations and readers, of the datasheet's figures, and planted faults (faults/) |
-| doc/ | the design review, the design notes, the datasheet, the crossing and sweep records (generated), the records of attempts on rows out of reach (attempts/), and the picture of the drawn core |
+| doc/ | the design review, the design notes, the datasheet, the crossing, mismatch and sweep records (generated), the records of attempts on rows out of reach (attempts/), and the picture of the drawn core |
 
 ## Ports
 
