@@ -549,8 +549,8 @@ bench takes 180 degrees plus the continuous phase at the last 0 dB
 crossing, and there the phase had gathered a turn, so their true margin is
 not read and a row of at least 45 degrees would pass them whatever it is.
 
-**What the waveforms show.** Reruns of the slow_cold decks of that run with
-vo1 and vo2 written. On the step, samples 4 (340 mV) and 8 (548 mV) follow
+**What the waveforms show.** Reruns of slow_cold decks with the same seeds
+and vo1 and vo2 written, each giving the figure of ``make mismatch``. On the step, samples 4 (340 mV) and 8 (548 mV) follow
 each other through the first dip (0.86 V at 70.1 us). In sample 8, vo2
 passes 1.25 V about 30 ns later and falls at about a third of the rate (3.5
 against 11.2 V/us from 1.25 to 0.6 V), and vout dips to 0.65 V at 70.47 us
