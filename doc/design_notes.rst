@@ -550,18 +550,21 @@ crossing, and there the phase had gathered a turn, so their true margin is
 not read and a row of at least 45 degrees would pass them whatever it is.
 
 **What the waveforms show.** Reruns of slow_cold decks with the same seeds
-and vo1 and vo2 written, each giving the figure of ``make mismatch``. On the step, samples 4 (340 mV) and 8 (548 mV) follow
-each other through the first dip (0.86 V at 70.1 us). In sample 8, vo2
-passes 1.25 V about 30 ns later and falls at about a third of the rate (3.5
-against 11.2 V/us from 1.25 to 0.6 V), and vout dips to 0.65 V at 70.47 us
-while vo1 is pulled 0.15 V below vss through Cc. The fall of vo2 there comes from the feedforward OTA's pull-down boost,
-whose threshold (fb some 40 mV below vref) is a comparison of small devices,
-so it is the first suspect; it has not been traced to a device. Sample 8 is
+and vo1 and vo2 written, each giving the figure of ``make mismatch``. On the
+step, samples 4 (340 mV) and 8 (548 mV) follow each other through the first
+dip (0.86 V at 70.1 us). In sample 8, vo2 passes 1.25 V about 30 ns later
+and falls at about a third of the rate (3.5 against 11.2 V/us from 1.25 to
+0.6 V), and vout dips to 0.65 V at 70.47 us while vo1 is pulled 0.15 V below
+vss through Cc. The feedforward OTA's pull-down boost, which is meant to
+pull vo2 down once fb is some 40 mV below vref and whose threshold is a
+comparison of small devices, is the first suspect. The currents into vo2
+were not written, so the cause has not been traced to a device. Sample 8 is
 the worst for the step at every corner. On the release, sample 1 has vo1
-still at VIN 4 us after the edge while the discharge sinks take vout down to
-1.13 V, and vout then returns over about 20 us with vo1 near its settled
-level, at the bandwidth of the light-load loop (crossover about 28 kHz at
-slow_cold). The spread of the load regulation has not been traced either.
+still at VIN 4 us after the edge while vout falls to 1.13 V, and vout then
+returns over about 20 us with vo1 near its settled level, which fits the
+light-load loop's crossover (28.0 kHz at 1 uA and 100 pF in the nominal
+slow_cold loop run of the same make mismatch); the sink currents were not
+written. The spread of the load regulation has not been traced either.
 
 **Fix.** None yet. Each of these stands in signoff/pending with its
 figures, and the rows are not met on every die until they are mended.
