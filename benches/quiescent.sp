@@ -7,15 +7,19 @@ rsupply supply vin 0.5
 vreference reference 0 {vref}
 rreference reference vref 10k
 
-.include ../spice/ldo.spice
-xldo vin vout vref 0 ldo
+* the regulator's leaves, with an ammeter in the main pass's source
+xbias vin 0 nbias pbias ncascode pcascode ldo_bias
+xcore vin 0 vref fb vout vo2 nbias pbias ncascode pcascode ldo_core
+vmain vin mainin 0
+xmain mainin vo2 vout ldo_pass_main
+xdivider vout fb 0 ldo_divider
 
 * load: none until 100 us, then 10 mA with a 1 us edge
 iload vout 0 pwl(0 0 100u 0 101u 10m)
 cload vout 0 {cload}
 
 .control
-save vout vsupply#branch
+save vout vsupply#branch vmain#branch
 tran 5n 160u 0 20n uic
 
 * check regulation and ripple in both windows
@@ -32,11 +36,14 @@ end
 let isupply = -i(vsupply)
 meas tran iidle avg isupply from=70u to=100u
 meas tran iheavy avg isupply from=140u to=160u
+meas tran imain avg i(vmain) from=70u to=100u
 let iq = iidle * 1e6
+let mainidle = imain * 1e6
 let ignd = (iheavy - 10m) * 1e6
 let rippleworst = max(idleripple, heavyripple) * 1000
 echo "iq_ua = $&iq"
 echo "ignd_ua = $&ignd"
+echo "main_idle_ua = $&mainidle"
 echo "ripple_mv = $&rippleworst"
 .endc
 .end
