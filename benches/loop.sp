@@ -77,13 +77,45 @@ let ti = ac2.idiv / ac2.iamp
 let loopgain = (tv * ti - 1) / (tv + ti + 2)
 let gain = db(loopgain)
 let phase = 180 / pi * cph(loopgain)
-meas ac crossover when gain=0 cross=last
-meas ac phasecross find phase at=crossover
 meas ac dcgain find gain at=10
-let pm = 180 + phasecross
-let fc = crossover / 1000
+
+* read the margin at every 0 dB crossing
+* The continuous phase can gather whole turns below the crossover (a right
+* half-plane pair, or a notch under 0 dB), so each crossing's phase is wrapped
+* into (-180, 180] and its margin is its distance from -180 degrees. The
+* smallest margin of all crossings is the loop's, and the last crossing is
+* its crossover.
+let points = length(gain)
+let index = 1
+let crossings = 0
+let pm = 360
+let crossover = 0
+while index < points
+  let below = gain[index - 1]
+  let above = gain[index]
+  if (below > 0 and above <= 0) or (below <= 0 and above > 0)
+    let share = below / (below - above)
+    let logf = log10(frequency[index - 1]) + share * (log10(frequency[index]) - log10(frequency[index - 1]))
+    let turned = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    let wrapped = turned - 360 * ceil((turned - 180) / 360)
+    let margin = 180 - abs(wrapped)
+    if margin < pm
+      let pm = margin
+    end
+    let crossover = 10 ^ logf
+    let crossings = crossings + 1
+  end
+  let index = index + 1
+end
+if crossings = 0
+  echo "loop: the loop gain never crosses 0 dB between 10 Hz and 100 MHz, no figure"
+  quit 1
+end
+let fc = real(crossover) / 1000
+let pm = real(pm)
 echo "pm_deg = $&pm"
 echo "crossover_khz = $&fc"
+echo "crossings = $&crossings"
 echo "dc_gain_db = $&dcgain"
 if divider > 0
   echo "divider_ratio_1mhz = $&divratio"

@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 FIGURES = {
     "quiescent": ["iq_ua", "ignd_ua", "ripple_mv"],
-    "loop": ["pm_deg", "crossover_khz"],
+    "loop": ["pm_deg", "crossover_khz", "crossings"],
     "loadstep": ["undershoot_mv", "step_overshoot_mv", "settle_pct", "release_mv", "release_settle_pct",
                  "release_settle_us", "vo2_slew_vus"],
     "dcreg": ["loadreg_mv", "error_pct", "ion_ua"],
@@ -71,6 +71,35 @@ def two_pole_margin():
         middle = math.sqrt(low * high)
         low, high = (middle, high) if abs(gain(middle)) > 1 else (low, middle)
     return 180 + math.degrees(cmath.phase(gain(low)))
+
+
+def turned_loop_margin():
+    """Smallest margin over the 0 dB crossings of the loop in tests/cases/turn.spice, and its last crossing.
+
+    The loop gain is evaluated on a fine grid; each crossing's phase is the
+    principal value, and its margin its distance from -180 degrees."""
+    def gain(frequency):
+        s = 2j * math.pi * frequency
+        first = 1e-3 * 200e3 / (1 + s * 200e3 * 795.8e-12)
+        lead = (1 + s * 100e3 * 28.94e-12) / (1 + s * 100e3 * 2827.4 / 102827.4 * 28.94e-12)
+        inductance, capacitance, resistance = 281.45e-6, 1e-9, 757.9
+        band = s * resistance * capacitance / (1 + s * resistance * capacitance + s * s * inductance * capacitance)
+        notch = 1 - 1.25 * band
+        poles = 1 / (1 + s * 1e3 * 79.58e-12) ** 2
+        divider = 0.5 / (1 + s * 5e3 * 1e-12)
+        return first * lead * notch * poles * divider
+
+    margins, crossover = [], None
+    steps = 200000
+    previous = abs(gain(10.0)) > 1
+    for step in range(1, steps + 1):
+        frequency = 10.0 * 1e7 ** (step / steps)
+        value = gain(frequency)
+        if (abs(value) > 1) != previous:
+            previous = abs(value) > 1
+            margins.append(180 - abs(math.degrees(cmath.phase(value))))
+            crossover = frequency
+    return min(margins), crossover, len(margins)
 
 
 class KnownFigures(unittest.TestCase):
@@ -155,6 +184,13 @@ class KnownFigures(unittest.TestCase):
     def test_two_pole_loop(self):
         figures = simulate("twopole", ["loop"], accepted=True)["loop"]
         self.assertAlmostEqual(figures["pm_deg"], two_pole_margin(), delta=0.3)
+
+    def test_turned_loop(self):
+        figures = simulate("turn", ["loop"], accepted=True)["loop"]
+        margin, crossover, crossings = turned_loop_margin()
+        self.assertEqual(crossings, 3)
+        self.assertAlmostEqual(figures["pm_deg"], margin, delta=1.0)
+        self.assertAlmostEqual(figures["crossover_khz"], crossover / 1e3, delta=crossover / 1e3 * 0.01)
 
 
 class BrokenRegulators(unittest.TestCase):
