@@ -1,4 +1,5 @@
-LDO output error at 100 uA
+LDO output error
+.param iload=100u
 
 * VIN ramps from 0 V, every node starts at 0 V
 vsupply supply 0 pwl(0 0 10u {vdd})
@@ -9,9 +10,9 @@ rreference reference vref 10k
 .include ../spice/ldo.spice
 xldo vin vout vref 0 ldo
 
-* 100 uA at 1.2 V, as a resistor so that the load cannot pull vout below 0 V
-* while the pass gates are held at start-up
-rload vout 0 12k
+* load as a resistor, so that it cannot pull vout below 0 V while the pass
+* gates are held at start-up
+rload vout 0 {1.2 / iload}
 cload vout 0 100p
 
 .control
