@@ -626,3 +626,148 @@ one. The sweeps now read settled operating points, and ``make sweeps`` of
 2026-12-23 gives spreads of 0.03, 0.05 and 0.89 mV over the load at tt,
 slow_cold and fast_hot (model 0.025, 0.045 and 0.89 mV) and 0.00, 0.01 and
 0.39 mV over VIN at 100 uA (model 0.005, 0.005 and 0.39 mV).
+
+Load-dependent offset of stage1's load replica
+----------------------------------------------
+
+**Failure.** Over 10 fixed-seed mismatch samples (``make mismatch`` of
+2026-12-23) load_regulation read 2.0 to 16.6 mV at tt and 1.3 to 13.7 mV at
+fast_hot against 1.3 to 1.6 mV without mismatch, and the spread of vout grew
+with the load. The loop bench at slow_cold and 10 mA gave a DC loop gain of
+37 to 73 dB over 20 samples against 66.7 dB nominal, of either sign at 10 Hz.
+
+**Cause.** Stage1 adds a replica of the main pass current (xrep on vo2) to
+its tail and to both fold sinks. At 10 mA the fold copies carry about six
+times the fold sinks, and they were single 8/2 um devices, so their
+mismatch is a difference of microamperes between the two fold branches
+that grows with the load: an offset at stage1's input that moves vout by
+up to 16 mV between 1 uA and 10 mA. Breaking the loop in hand decks of seven of
+the 20 slow_cold samples showed the same replica as a local loop (vo2, xrep,
+the fold copies, vo1, stage2, vo2) whose DC gain with fb held ran from -54
+to +49 against 0.44 nominal, and which cost 1.5 to 10.7 degrees of margin
+at the crossover.
+
+**What was tried.** Each fold side took the replica's share through two
+copies of about 460 um2 (20.5/22.5 um), and the replica ran at four times a
+side's copy current into a short 58/8 um diode, so that repd still followed
+the load near the handover in spite of the copies' gate load. On the
+extracted core (``signoff run signoff/ldo.toml`` of 2026-12-23 with this
+change alone) load_regulation_mismatch read 0.59 to 5.95 mV over its 20
+runs (3 over 5 mV) and output_error_heavy 1.19 %, but load_step_overshoot
+rose to 284 mV at fast_hot with no load capacitor (238 mV before),
+load_step_overshoot_cold_high, met before at 185 mV, missed at 228 mV,
+phase_margin_mismatch read 39.0 to 103.2 degrees, and one sample at ss,
+85 C, 3.0 V swung by 1.23 V at 10 mA in the quiescent bench, a limit cycle.
+
+**Status.** Not kept, because rows that met before missed. The change is
+on the branch integrate of this repository, and load_regulation_mismatch
+and output_error_heavy stand in signoff/pending. A next attempt should take
+the replica's share out of the offset without the heavier copies on repd,
+for example by a current limit on the replica from a few mA as the OTA's
+xmainlimit does, so that it adds nothing at 10 mA.
+
+Handover to the main pass, first cut
+------------------------------------
+
+**Aim.** Below I_ON vo2 rests at VIN and the main pass is off, so on a load
+step vo2 must slew down by a VSG of the main pass before the main pass
+conducts. The plan holds the main pass at a standby current instead
+(0.1 to 0.2 uA at fast_hot), so that vo2 starts the step about a VSG lower.
+
+**What was tried.** A first cut in ldo_stage2 and ldo_ffota was
+built on the schematic: a standby diode that is one finger of the main pass
+(10/0.4 um) at I_B/46, a return pull-down that follows vo2 from the
+standby level down to vss, and a feed node through sixteen main-pass fingers
+gated by vo2 that sources every pull-up on vo2 (stage2's xup and xmpu, the
+OTA's xupout, its twin and xliftout), so that the pull-ups deliver at most
+16/70 of the main pass current and stop at the standby level. A bypass of
+the feed while VIN ramps kept the start-up overshoot at fast_hot under 5 %.
+On the schematic it met main_pass_idle (0.13 to 0.18 uA at fast_hot and
+0.07 to 0.10 uA at ss, 85 C, 3.0 V over 10 samples), the quiescent rows
+(1.50 uA, core 0.97 uA at tt) and I_ON (445 to 746 uA), and the open
+load_step_overshoot fell to 82 mV at fast_hot, because vo2 no longer
+overshoots its level at the end of the slew. The undershoot did not follow:
+351 to 355 mV at the corners with 100 pF against 349 to 353 mV before,
+398 mV at ss, 85 C, 1.5 V, and 459 to 495 mV with no load capacitor.
+
+A sub-pass share of stage1's dynamic bias (a replica of the sub pass on vo1,
+clamped at the tail current) rang at 200 to 300 kHz at no load and 1 uA,
+because the cascode branches carried its changes and the mirror delayed
+one side. A fixed second tail source, taken back out of the replica's share
+so that the tail at 10 mA was unchanged, deepened the step instead: with the
+standby, 411 mV at ss, 85 C, 1.5 V against 401 mV without it, and the 100 pF
+step at slow_cold, -40 C, 3.0 V stopped with 'timestep too small'. It was
+dropped.
+
+With the core redrawn and extracted, ``signoff run signoff/ldo.toml`` of
+2026-12-23 on the standby and the replica copies together missed rows that
+met before: startup_overshoot 8.1 % at slow_cold with no load capacitor
+(4.9 % on the schematic), load_release_settling 1.11 % at slow_cold with
+100 pF and 1.08 % at -40 C, 3.0 V, and load_step_undershoot_hot_low 408 to
+433 mV over its 10 samples. One sample of the ion bench at slow_cold gave no
+I_ON and one loop run at 500 uA stopped in its operating point.
+
+**Status.** The standby is not in the design. It is kept on the branch
+integrate of this repository (with the replica copies of the previous note)
+for the next attempt, which must first trace
+the start-up overshoot that the extraction added: the feed's bypass rides
+on a 0.2 pF capacitor and the gate load of twenty more main-pass fingers on
+vo2. The undershoot is not set by vo2's start level alone, so
+load_step_undershoot_stretch stays missed with its attempts in doc/attempts/.
+
+Phase margin over mismatch at 10 mA
+-----------------------------------
+
+**Failure.** Over 20 fixed-seed samples at slow_cold and 10 mA (``signoff
+sim`` of the loop bench with a 20-sample row, extracted core, 2026-12-23)
+the loop bench read 39.9 to 86.8 degrees (nominal 64.7), and two samples
+read 420.5 and 428.4 degrees.
+
+**Cause.** Hand decks that break the loop at the gates of each path, from
+the bench's own operating point (reproducing its margin within 0.6 degrees),
+split the margin of seven samples. The feedforward OTA's pull-up adds 8 to
+41 degrees of lead, in proportion to its standing current, which ran from
+91 to 771 nA (374 nA nominal). That current is set by the fb follower,
+whose bias is two units of the upbias sinks less one unit of load on
+2 um2 devices, so it spreads twice as much as a unit. The samples under 46
+degrees are those with the weakest pull-up (91, 157 and 178 nA). The
+replica loop of the previous note took 1.5 to 10.7 degrees more. The
+crossover did not move up with gm1, since the low-margin samples cross
+lower (253 to 272 kHz against 338 kHz).
+
+The readings over 360 came from the sign of the loop gain at 10 Hz. In 13
+of the 20 samples the return ratio had a right-half-plane pole (the replica
+loop's gain above one), its continuous phase started at +180 or -180
+degrees by the sign of a tiny imaginary part, and where it started at +180
+the bench read a turn too high. The loop is stable in those samples (1 + T
+encircles the origin once, counter-clockwise). The loop bench now reads the
+margin at every 0 dB crossing from the phase wrapped into (-180, 180], and
+tests/cases/turn.spice, whose phase falls a whole turn in a notch under
+0 dB below its crossover, holds it to the margin of its transfer function.
+
+**Fix.** None yet. The heavier replica copies of the previous note did not
+raise the least margin (39.0 degrees in the signoff run of 2026-12-23 with
+them). The follower's bias devices in the OTA (xsinkfb1, xsinkfb2, xcopyfb,
+xupbias, xupload, xloadfb) at four times their area, with the follower and
+xcrossup, would halve the pull-up's spread at the cost of a slower upbias
+node; that change has not been simulated, and phase_margin_mismatch stands
+in signoff/pending.
+
+Solver breakdown in the loop bench's start
+------------------------------------------
+
+One sample (11 of 20) of the loop bench at slow_cold, 1 uA and no load
+capacitor stopped in its operating point with 'timestep too small'. A
+bisection of the optran's end time puts the stop at 21.3 to 21.6 us, where
+the main-pass hold latch flips (q pulled from 1.50 to 1.22 V against its
+keeper) and xholdvo2 lets go of vo2. A replay of the same state with the
+sparse solver goes through the flip with steps down to 0.17 ns, and the
+whole deck without KLU passes (90.3 degrees), so the stop is a breakdown of
+KLU rather than a state of the circuit. The sparse solver takes about
+4.5 minutes for that run against 36 s, and 50 fF on q mends it, but so does
+50 fF on an unrelated node, so no circuit change is shown to mend it. It is
+not mended: the latch moves into its own block with a decisive set in the
+next work, and the sample stands in signoff/pending. With the standby of
+the previous note, the same kind of stop came in a loop run at slow_cold,
+500 uA, with no load capacitor, in the signoff run of 2026-12-23 on that
+design.

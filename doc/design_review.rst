@@ -461,3 +461,90 @@ a first cut of the model bench, or could have passed for a wrong reason.
        transistor curves of ``make sweeps``, and the operating point against
        the rows of the regulator's own benches.
      - doc/sweeps.md; rows load_regulation and output_voltage
+
+Review of the handover work
+---------------------------
+
+The review that filed the handover work (commit 2047cd9, extracted core)
+and the review of revision 3 of the plan found the cases below. Figures in
+the last column are from ``signoff run signoff/ldo.toml`` of 2026-12-23 on
+the design as it stands unless the cell names another run. The handover
+itself is not in the design yet, so most cases stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - H1
+     - The undershoot is set by the handover: vo2 must slew from VIN by a
+       VSG of the main pass before it conducts; 398.3 mV at ss, 85 C,
+       1.5 V and 391 to 456 mV over 10 samples there; 540 to 600 mV with
+       no load capacitor at fast_hot.
+     - breaks load_step_undershoot on some dies
+     - Not fixed. A main-pass standby (first cut on the branch integrate)
+       closed load_step_overshoot on the schematic (82 mV) but did not
+       lower the undershoot (351 to 355 mV at the corners) and, with the
+       core extracted, broke startup_overshoot and load_release_settling.
+       Three attempts on the stretch are in doc/attempts/.
+     - rows load_step_undershoot_hot_low (10 samples) and
+       load_step_undershoot_no_cap, both in signoff/pending;
+       load_step_undershoot_stretch, missed
+   * - H2
+     - Stage1's dynamic bias follows the main pass only, so between 1 uA
+       and I_ON it runs at its idle tail.
+     - slows vo1 before the handover
+     - Not fixed. A sub-pass replica clamped at the tail rang at 200 to
+       300 kHz at 1 uA; a fixed second tail source deepened the step at
+       ss, 85 C, 1.5 V (411 against 401 mV on the schematic).
+     - design notes, Handover to the main pass, first cut
+   * - H3
+     - Phase margin over mismatch at slow_cold, 10 mA: 39.9 to 86.8 deg
+       over 20 samples, and two samples read over 400 deg.
+     - breaks phase_margin on some dies; a bench that passes any margin
+     - The loop bench reads every 0 dB crossing with the phase wrapped
+       into (-180, 180] and refuses a loop with no crossing. The low
+       samples are those with the weakest pull-up of the feedforward OTA
+       (91 to 178 nA against 374 nA); its mend is not simulated yet.
+     - tests/test_benches.py, test_turned_loop (tests/cases/turn.spice);
+       row phase_margin_mismatch, in signoff/pending
+   * - H4
+     - Load regulation over mismatch: up to 16.7 mV over 30 samples at tt,
+       and |mean| + 3 sigma of the output error 2.65 % at 10 mA.
+     - breaks load_regulation and output_error on some dies
+     - Traced to the fold copies of stage1's load replica. Heavier copies
+       gave 0.59 to 5.95 mV but broke load_step_overshoot_cold_high and
+       set a limit cycle in one sample, and were not kept.
+     - rows load_regulation_mismatch and output_error_heavy, in
+       signoff/pending
+   * - H5
+     - The model's noise is a decomposition of one transistor run (M6).
+     - noise_model cannot fail for a reason in the model
+     - Moved to the trim work, where the model is rebuilt from block runs.
+     - none yet
+   * - 15
+     - A standby replica of 1/10^5 of the main pass would set 0.2 to 0.5 mA
+       at fast_hot.
+     - breaks quiescent_current and the output level
+     - The first cut used one main-pass finger (1/70) at I_B/46: 0.13 to
+       0.18 uA at fast_hot and 0.07 to 0.10 uA at ss, 85 C, 3.0 V over 10
+       samples on the schematic. It is not in the design.
+     - row main_pass_idle (met with the main pass off, vo2 at VIN)
+   * - 16
+     - Pull-ups on vo2 against a standby clamp would stand at 2.2 uA.
+     - breaks quiescent_current
+     - In the first cut every pull-up is sourced through main-pass fingers
+       gated by vo2, so it stops at the standby level: quiescent 1.50 uA
+       and core 0.97 uA at tt on the schematic. Not in the design.
+     - rows quiescent_current and core_quiescent_current
+   * - 17
+     - A sub-pass share of stage1's bias left on at 10 mA would widen the
+       heavy-load crossover where the margin is already short.
+     - breaks phase_margin_mismatch
+     - No sub-pass share was kept (H2), so the 10 mA tail is unchanged.
+       The cause of the low-margin samples was found first (H3).
+     - row phase_margin_mismatch

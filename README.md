@@ -121,6 +121,21 @@ sample at slow_cold), load_regulation (up to 16.6 mV at tt, 9 of 10
 samples over 5 mV) and the open load_step_overshoot (up to 338 mV at
 fast_hot). The rest held in every sample.
 
+Rows added for the handover work hold the main pass's idle current, the
+load regulation and the output error at 10 mA, the step with no load
+capacitor, the step at ss, 85 C, 1.5 V and the phase margin at 10 mA over
+fixed-seed mismatch samples. main_pass_idle is met (the main pass is off
+below I_ON, vo2 at VIN). The others miss and stand in `signoff/pending`
+with their figures: the handover to a main-pass standby was built as a
+first cut but broke start-up and release rows on the extracted core, and
+heavier copies of stage1's load replica, which cut the load regulation
+spread to 0.59 to 5.95 mV, broke the step overshoot at -40 C and 3.0 V
+(doc/design_notes.rst, Handover to the main pass, first cut, and
+Load-dependent offset of stage1's load replica). The loop bench reads the
+margin at every 0 dB crossing with the phase wrapped, since the continuous
+phase can start a turn off when the return ratio has a right-half-plane
+pole.
+
 The model (model/ldo_model.py) predicts the output level, the untrimmed
 output error, load and line regulation and the output noise density from
 block runs at each corner: the divider alone, and the forward path (ldo_bias,
