@@ -634,7 +634,9 @@ Load-dependent offset of stage1's load replica
 2026-12-23) load_regulation read 2.0 to 16.6 mV at tt and 1.3 to 13.7 mV at
 fast_hot against 1.3 to 1.6 mV without mismatch, and the spread of vout grew
 with the load. The loop bench at slow_cold and 10 mA gave a DC loop gain of
-37 to 73 dB over 20 samples against 66.7 dB nominal, of either sign at 10 Hz.
+37 to 73 dB over 20 samples against 66.7 dB nominal, of either sign at 10 Hz
+(``signoff sim`` of the loop bench with a 20-sample row, extracted core,
+2026-12-23).
 
 **Cause.** Stage1 adds a replica of the main pass current (xrep on vo2) to
 its tail and to both fold sinks. At 10 mA the fold copies carry about six
@@ -682,7 +684,9 @@ gated by vo2 that sources every pull-up on vo2 (stage2's xup and xmpu, the
 OTA's xupout, its twin and xliftout), so that the pull-ups deliver at most
 16/70 of the main pass current and stop at the standby level. A bypass of
 the feed while VIN ramps kept the start-up overshoot at fast_hot under 5 %.
-On the schematic it met main_pass_idle (0.13 to 0.18 uA at fast_hot and
+In ``signoff sim`` runs of the quiescent, dcreg, ion, loadstep, startup
+and loop benches at the three corners on the schematic (2026-12-23, with a
+10-sample main_pass_idle row) it met main_pass_idle (0.13 to 0.18 uA at fast_hot and
 0.07 to 0.10 uA at ss, 85 C, 3.0 V over 10 samples), the quiescent rows
 (1.50 uA, core 0.97 uA at tt) and I_ON (445 to 746 uA), and the open
 load_step_overshoot fell to 82 mV at fast_hot, because vo2 no longer
@@ -691,11 +695,14 @@ overshoots its level at the end of the slew. The undershoot did not follow:
 398 mV at ss, 85 C, 1.5 V, and 459 to 495 mV with no load capacitor.
 
 A sub-pass share of stage1's dynamic bias (a replica of the sub pass on vo1,
-clamped at the tail current) rang at 200 to 300 kHz at no load and 1 uA,
+clamped at the tail current) rang at 200 to 300 kHz at no load and 1 uA
+in ``signoff sim`` of the quiescent bench at tt on the schematic,
 because the cascode branches carried its changes and the mirror delayed
 one side. A fixed second tail source, taken back out of the replica's share
 so that the tail at 10 mA was unchanged, deepened the step instead: with the
-standby, 411 mV at ss, 85 C, 1.5 V against 401 mV without it, and the 100 pF
+standby and the replica copies of the previous note, ``signoff sim`` of the
+loadstep bench at slow_cold on the schematic gave 411 mV at ss, 85 C, 1.5 V
+against 401 mV without the second source, and the 100 pF
 step at slow_cold, -40 C, 3.0 V stopped with 'timestep too small'. It was
 dropped.
 

@@ -468,8 +468,11 @@ Review of the handover work
 The review that filed the handover work (commit 2047cd9, extracted core)
 and the review of revision 3 of the plan found the cases below. Figures in
 the last column are from ``signoff run signoff/ldo.toml`` of 2026-12-23 on
-the design as it stands unless the cell names another run. The handover
-itself is not in the design yet, so most cases stay open.
+the design as it stands unless the cell names another run. Figures of
+the first cuts that were not kept come from the runs that the design notes
+name (Handover to the main pass, first cut, and Load-dependent offset of
+stage1's load replica). The handover itself is not in the design yet, so
+most cases stay open.
 
 .. list-table::
    :header-rows: 1
