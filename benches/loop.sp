@@ -33,7 +33,10 @@ save vout fbamp fbdiv vprobe#branch
 * the startup rows hold vout within 2 % by 50 us at every corner. Each
 * analysis below takes its operating point this way again, which is most of
 * the bench's time, so the check of the operating point rides on the run on.
-optran 0 0 0 50n 60u 10u
+* Steps of at most 20 ns carry KLU through the flip of the main-pass hold
+* latch, where at 50 ns one mismatch sample at slow_cold and 1 uA broke down
+* to NaN node voltages; they cost about a quarter more time.
+optran 0 0 0 20n 60u 10u
 
 * run on from the operating point, to refuse one that is off or rings
 tran 20n 20u
