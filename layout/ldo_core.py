@@ -124,7 +124,7 @@ STAGE2 = [
 # Rows of the first stage, with the input pair in common centroid
 STAGE1 = [
     dict(name="stage1_misc_n",
-         elements=["tap:vss", "xrepd", "xrept", "xbsink", "xbdiode", "tap:vss", "xholdleak", "tap:vss",
+         elements=["tap:vss", "xrepd", "tap:vss", "xrept", "xbsink", "xbdiode", "tap:vss", "xholdleak", "tap:vss",
                    "xrfbdiode", "xrfbmirror", "xrdiode", "xrpull", "tap:vss"],
          below=["vss", "repd", "nbias", "rfb"],
          above=["reptail", "bsense", "hold", "release", "rpull"]),
@@ -133,7 +133,7 @@ STAGE1 = [
          below=["vss", "nbias", "bsense", "release"],
          above=["cc", "foldf", "ncascode", "mirror"]),
     dict(name="stage1_sinks_b",
-         elements=["tap:vss", "xcasnr", "tap:vss", "xsinkr2", "xsinkf3", "xsinkr3", "xrepf", "xrepr", "tap:vss"],
+         elements=["tap:vss", "xcasnr", "tap:vss", "xsinkr2", "xsinkf3", "xsinkr3", "tap:vss", "xrepf1", "xrepr1", "xrepr2", "xrepf2", "tap:vss"],
          below=["vss", "nbias", "repd"],
          above=["cc", "foldf", "ncascode", "vo1"]),
     dict(name="stage1_pair_a",
