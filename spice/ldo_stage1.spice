@@ -40,14 +40,14 @@ xloadr3 topr mirror vin vin sg13_hv_pmos w=4u l=8u
 xcaspf mirror pcascode topf vin sg13_hv_pmos w=3.5u l=4u    $ unit density of pcascode at 70 nA
 xcaspr vo1 pcascode topr vin sg13_hv_pmos w=3.5u l=4u
 
-* load replica, 1/5000 of the main pass on vo2 into a diode at twice the copies
+* load replica, 1/5000 of the main pass on vo2
 * Half of its current is added to the tail and to both fold sinks, so gm1 and
 * the cascode branches grow with the load. The fold copies set stage1's offset
-* at heavy load, so each side is two separate 32 um2 instances in an ABBA row,
-* and the diode runs at twice their current to keep repd fast against their gate load.
+* at heavy load, so each side is two separate 32 um2 instances in an ABBA row.
+* The diode runs at twice their current to keep repd fast against their gate load.
 xrep repd vo2 vin vin sg13_hv_pmos w=1.4u l=4u    $ W/L 0.35 against 700u/0.4u, 2 uA at 10 mA
 xrepd repd repd vss vss sg13_hv_nmos w=32u l=4u ng=4    $ W/L 8, the copies' L so the ratios hold over VDS
-xrepf1 foldf repd vss vss sg13_hv_nmos w=8u l=4u    $ W/L 4 a side, weak inversion on a fold node near 0.15 V at 10 mA
+xrepf1 foldf repd vss vss sg13_hv_nmos w=8u l=4u    $ W/L 4 a side, 1 uA at 10 mA
 xrepf2 foldf repd vss vss sg13_hv_nmos w=8u l=4u
 xrepr1 cc repd vss vss sg13_hv_nmos w=8u l=4u
 xrepr2 cc repd vss vss sg13_hv_nmos w=8u l=4u
