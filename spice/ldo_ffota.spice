@@ -72,7 +72,8 @@ xcrossup upsense vref followfb followfb sg13_hv_pmos w=4u l=0.4u        $ W/L 10
 xupsense upsense upsense vss vss sg13_hv_nmos w=2u l=1u                  $ small and fast, its mismatch is common to the twin
 xupmirror up upsense vss vss sg13_hv_nmos w=10u l=1u ng=2                $ x5
 xupdiode up up vin vin sg13_hv_pmos w=10u l=4u ng=2
-xupout vo2 up vin vin sg13_hv_pmos w=10u l=4u ng=2                       $ 1:1, 40 um2 against its twin
+xupfeed feed vo2 vin vin sg13_hv_pmos w=40u l=0.4u ng=4                   $ four main pass fingers, so the pull-ups stop at stage2's standby level
+xupout vo2 up feed vin sg13_hv_pmos w=10u l=4u ng=2                       $ 1:1, 40 um2 against its twin
 
 * DC twin of the pull-up
 * The twin sees the gate of xupout through a 4 Mohm, 1 pF low-pass and
@@ -80,7 +81,7 @@ xupout vo2 up vin vin sg13_hv_pmos w=10u l=4u ng=2                       $ 1:1, 
 * part and the offsets of stage1 and of this OTA cost nothing.
 xupfilter up upfilter vss rhigh w=0.5u l=1500u                           $ 4 Mohm, corner near 40 kHz
 xupcap upfilter vin cap_cmim w=26u l=26u                                 $ 1 pF to vin, as the twin's source
-xuptwin upreturn upfilter vin vin sg13_hv_pmos w=10u l=4u ng=2           $ matched to xupout
+xuptwin upreturn upfilter feed vin sg13_hv_pmos w=10u l=4u ng=2           $ matched to xupout
 xupreturn upreturn upreturn vss vss sg13_hv_nmos w=10u l=8u ng=2         $ DC only, 80 um2 for matching
 xupsink vo2 upreturn vss vss sg13_hv_nmos w=10u l=8u ng=2
 
@@ -97,6 +98,6 @@ xrisesink rise upbias vss vss sg13_hv_nmos w=10u l=1u ng=2               $ 5 x b
 xrisediode rise rise vss vss sg13_hv_nmos w=1u l=1u
 xrisemirror lift rise vss vss sg13_hv_nmos w=2u l=1u                     $ x2
 xliftdiode lift lift vin vin sg13_hv_pmos w=2u l=0.5u
-xliftout vo2 lift vin vin sg13_hv_pmos w=36u l=0.5u ng=8                 $ x18, 36 times the excess in all
+xliftout vo2 lift feed vin sg13_hv_pmos w=36u l=0.5u ng=8                 $ x18, 36 times the excess in all
 
 .ends

@@ -33,15 +33,45 @@ xkick kick pbias vin vin sg13_hv_pmos w=0.3u l=8u ; under a tenth of pbias, 3 nA
 xkickoff kick bref vss vss sg13_hv_nmos w=1u l=8u ; copy of xmd, 40 nA at tt against 3 nA
 xstart ref_err kick vss vss sg13_hv_nmos w=0.5u l=2u ; a few uA, small gate
 
-* pull up vo2
-xupa vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u ; eight units, 160 nA at tt
-xupb vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
-xupc vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
-xupd vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
-xupe vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
-xupf vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
-xupg vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
-xuph vo2 ref_err vin vin sg13_hv_pmos w=0.8u l=16u
+* pull up vo2 from the feed
+xupa vo2 ref_err feed vin sg13_hv_pmos w=0.8u l=16u ; eight units, 160 nA at tt
+xupb vo2 ref_err feed vin sg13_hv_pmos w=0.8u l=16u
+xupc vo2 ref_err feed vin sg13_hv_pmos w=0.8u l=16u
+xupd vo2 ref_err feed vin sg13_hv_pmos w=0.8u l=16u
+xupe vo2 ref_err feed vin sg13_hv_pmos w=0.8u l=16u
+xupf vo2 ref_err feed vin sg13_hv_pmos w=0.8u l=16u
+xupg vo2 ref_err feed vin sg13_hv_pmos w=0.8u l=16u
+xuph vo2 ref_err feed vin sg13_hv_pmos w=0.8u l=16u
+
+* standby level of the main pass
+* Below I_ON vo2 rests where the main pass idles at about 70 times one
+* finger's standby current, not at VIN. The pull-ups draw from feed, which
+* twelve main pass fingers on vo2 supply, so they deliver at most 12/70 of
+* the main pass current and starve as vo2 nears the standby level; the OTA
+* feeds its own pull-ups the same way. The return units sit one VSG of the
+* shift device below standby, so they pull vo2 down from above that level
+* and are off once vo2 is below it.
+xstandby standby standby vin vin sg13_hv_pmos w=10u l=0.4u ; one main pass finger
+xshift shifted shifted standby vin sg13_hv_pmos w=4u l=2u ; unit of the return
+xstandbysink shifted nbias vss vss sg13_hv_nmos w=0.5u l=46u ; I_B/46, about 1 nA at tt
+xreturna vss shifted vo2 vin sg13_hv_pmos w=4u l=2u ; four units, 4 I_B/46 at the standby level
+xreturnb vss shifted vo2 vin sg13_hv_pmos w=4u l=2u
+xreturnc vss shifted vo2 vin sg13_hv_pmos w=4u l=2u
+xreturnd vss shifted vo2 vin sg13_hv_pmos w=4u l=2u
+xfeeda feed vo2 vin vin sg13_hv_pmos w=40u l=0.4u ng=4 ; twelve main pass fingers
+xfeedb feed vo2 vin vin sg13_hv_pmos w=40u l=0.4u ng=4
+xfeedc feed vo2 vin vin sg13_hv_pmos w=40u l=0.4u ng=4
+
+* bypass the feed while VIN ramps
+* Once stage1 lets vo2 go, VIN may still be ramping, and a starved feed let
+* vo2 lag behind it, so the main pass conducted a few uA into vout: 6.2 %
+* of overshoot at start-up at fast_hot with no load. The switch supplies the
+* pull-ups from vin until ramp, charged at I_B/2 into its capacitor, catches
+* up with VIN; that rate stays below the slowest ramp of VIN at every corner.
+xbypass feed ramp vin vin sg13_hv_pmos w=2u l=0.4u ; switch, small gate against coupling from vin
+xrampup ramp pbias vin vin sg13_hv_pmos w=1u l=4u ; I_B/2
+xrampleak ramp vss vss vss sg13_hv_nmos w=0.3u l=0.45u ; off, pA leak, keeps ramp low while the bias is dead
+xrampcap ramp vss cap_cmim w=12u l=12u ; 0.21 pF
 
 * sense the sub pass current
 xm15a down vo1 m15_1 vin sg13_hv_pmos w=0.84u l=0.4u ; 7 in series at the sub pass L, sub pass / 1000
@@ -74,13 +104,13 @@ xmd bref bref vss vss sg13_hv_nmos w=1u l=8u ; 8 um2 of gate holds bref against 
 
 * pull-up boost, sub pass current below about 0.2 I_ON
 * The deficit of the replica against 80 nA is mirrored x25 onto vo2. At light
-* load vo2 sits at VIN, so the mirror output carries nothing.
+* load the feed starves it at the standby level.
 xmua rise vo1 mu_1 vin sg13_hv_pmos w=0.3u l=0.4u ; 3 in series, sub pass / 1200
 xmub mu_1 vo1 mu_2 vin sg13_hv_pmos w=0.3u l=0.4u
 xmuc mu_2 vo1 vin vin sg13_hv_pmos w=0.3u l=0.4u
 xmusa rise bref vss vss sg13_hv_nmos w=1u l=8u ; two copies of xmd, 80 nA
 xmusb rise bref vss vss sg13_hv_nmos w=1u l=8u
 xmrise rise rise vin vin sg13_hv_pmos w=0.5u l=1u ; takes the deficit
-xmpu vo2 rise vin vin sg13_hv_pmos w=12.5u l=1u ; x25
+xmpu vo2 rise feed vin sg13_hv_pmos w=12.5u l=1u ; x25
 
 .ends
