@@ -72,7 +72,7 @@ xcrossup upsense vref followfb followfb sg13_hv_pmos w=4u l=0.4u        $ W/L 10
 xupsense upsense upsense vss vss sg13_hv_nmos w=2u l=1u                  $ small and fast, its mismatch is common to the twin
 xupmirror up upsense vss vss sg13_hv_nmos w=10u l=1u ng=2                $ x5
 xupdiode up up vin vin sg13_hv_pmos w=10u l=4u ng=2
-xupfeed feed vo2 vin vin sg13_hv_pmos w=40u l=0.4u ng=4                   $ four main pass fingers, so the pull-ups stop at stage2's standby level
+xupfeed feed vo2 vin vin sg13_hv_pmos w=20u l=0.4u ng=2                   $ two main pass fingers, so the pull-up stops at stage2's standby level
 xupout vo2 up feed vin sg13_hv_pmos w=10u l=4u ng=2                       $ 1:1, 40 um2 against its twin
 
 * DC twin of the pull-up
@@ -98,6 +98,8 @@ xrisesink rise upbias vss vss sg13_hv_nmos w=10u l=1u ng=2               $ 5 x b
 xrisediode rise rise vss vss sg13_hv_nmos w=1u l=1u
 xrisemirror lift rise vss vss sg13_hv_nmos w=2u l=1u                     $ x2
 xliftdiode lift lift vin vin sg13_hv_pmos w=2u l=0.5u
-xliftout vo2 lift feed vin sg13_hv_pmos w=36u l=0.5u ng=8                 $ x18, 36 times the excess in all
+* The boost idles off in regulation, so it draws from vin and keeps its
+* full strength on a release.
+xliftout vo2 lift vin vin sg13_hv_pmos w=36u l=0.5u ng=8                 $ x18, 36 times the excess in all
 
 .ends

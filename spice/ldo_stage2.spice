@@ -46,9 +46,9 @@ xuph vo2 ref_err feed vin sg13_hv_pmos w=0.8u l=16u
 * standby level of the main pass
 * Below I_ON vo2 rests where the main pass idles at about 70 times one
 * finger's standby current, not at VIN. The pull-ups draw from feed, which
-* twelve main pass fingers on vo2 supply, so they deliver at most 12/70 of
-* the main pass current and starve as vo2 nears the standby level; the OTA
-* feeds its own pull-ups the same way. The return units sit one VSG of the
+* six main pass fingers on vo2 supply, so they deliver at most 6/70 of the
+* main pass current and starve as vo2 nears the standby level; the OTA
+* feeds its linear pull-up the same way. The return units sit one VSG of the
 * shift device below standby, so they pull vo2 down from above that level
 * and are off once vo2 is below it.
 xstandby standby standby vin vin sg13_hv_pmos w=10u l=0.4u ; one main pass finger
@@ -58,9 +58,9 @@ xreturna vss shifted vo2 vin sg13_hv_pmos w=4u l=2u ; four units, 4 I_B/46 at th
 xreturnb vss shifted vo2 vin sg13_hv_pmos w=4u l=2u
 xreturnc vss shifted vo2 vin sg13_hv_pmos w=4u l=2u
 xreturnd vss shifted vo2 vin sg13_hv_pmos w=4u l=2u
-xfeeda feed vo2 vin vin sg13_hv_pmos w=40u l=0.4u ng=4 ; twelve main pass fingers
-xfeedb feed vo2 vin vin sg13_hv_pmos w=40u l=0.4u ng=4
-xfeedc feed vo2 vin vin sg13_hv_pmos w=40u l=0.4u ng=4
+xfeeda feed vo2 vin vin sg13_hv_pmos w=20u l=0.4u ng=2 ; six main pass fingers, few, since their gates load vo2
+xfeedb feed vo2 vin vin sg13_hv_pmos w=20u l=0.4u ng=2
+xfeedc feed vo2 vin vin sg13_hv_pmos w=20u l=0.4u ng=2
 
 * bypass the feed while VIN ramps
 * Once stage1 lets vo2 go, VIN may still be ramping, and a starved feed let
