@@ -72,7 +72,7 @@ xcrossup upsense vref followfb followfb sg13_hv_pmos w=4u l=0.4u        $ W/L 10
 xupsense upsense upsense vss vss sg13_hv_nmos w=2u l=1u                  $ small and fast, its mismatch is common to the twin
 xupmirror up upsense vss vss sg13_hv_nmos w=10u l=1u ng=2                $ x5
 xupdiode up up vin vin sg13_hv_pmos w=10u l=4u ng=2
-xupfeed feed vo2 vin vin sg13_hv_pmos w=20u l=0.4u ng=2                   $ two main pass fingers, so the pull-up stops at stage2's standby level
+xupfeed feed vo2 vin vin sg13_hv_pmos w=20u l=0.4u ng=4                   $ two main pass fingers wide, in short fingers to keep the row low; the pull-up stops at stage2's standby level
 xupout vo2 up feed vin sg13_hv_pmos w=10u l=4u ng=2                       $ 1:1, 40 um2 against its twin
 
 * DC twin of the pull-up
