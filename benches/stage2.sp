@@ -86,18 +86,42 @@ else
   echo "vo2 is not balanced at the swept threshold, so no threshold figure"
 end
 
-* step vo1 from its no-load level to its floor and let vo2 go
-* This is the light-to-heavy load step, so vo2 starts at VIN as it rests at
-* light load, and the hold opens to 1e15 ohm.
+* find the standby level of vo2 with vo1 at its no-load level
 alterparam vo1_start = $vo1_noload
-alterparam vo1_floor = 0.35
+alterparam vo1_floor = $vo1_noload
 alterparam vo2_start = $vin_v
 alterparam rhold = 1e15
 reset
 save v(supply) v(vo1) v(vo2) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmpu.nsg13_hv_pmos[ids]
+tran 0.1u 80u
+meas tran iq_avg avg i(vstage) from=70u to=80u
+meas tran imain_avg avg i(vmain) from=70u to=80u
+meas tran vo2_idle avg v(vo2) from=70u to=80u
+meas tran vo2_early avg v(vo2) from=50u to=60u
+let iq_ua = iq_avg*1e6
+let main_na = imain_avg*1e9
+let headroom = $vin_v - vo2_idle
+let creep = abs(vo2_idle - vo2_early)
+set vo2_rest = $&vo2_idle
+if creep < 5m
+  echo "stage2_iq_ua = $&iq_ua"
+  echo "stage2_main_idle_na = $&main_na"
+  echo "stage2_standby_vsg = $&headroom"
+else
+  echo "vo2 still moves by $&creep V at no load, so no quiescent figure"
+end
+
+* step vo1 from its no-load level to its floor and let vo2 go
+* This is the light-to-heavy load step, so vo2 starts at its standby level,
+* where it rests at light load.
+alterparam vo1_start = $vo1_noload
+alterparam vo1_floor = 0.35
+alterparam vo2_start = $vo2_rest
+reset
+save v(supply) v(vo1) v(vo2) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmpu.nsg13_hv_pmos[ids]
 tran 0.2n 600n
 meas tran vo2_before find v(vo2) at=195n
-let drift = abs(vo2_before - $vin_v)
+let drift = abs(vo2_before - $vo2_rest)
 
 * vo1 reaches its floor at 250 ns; read the fall of vo2 50 ns later and its steepest slope
 meas tran vo2_50n find v(vo2) at=300n
@@ -109,27 +133,7 @@ if drift < 0.02
   echo "stage2_slew_vus = $&slew"
   echo "stage2_fall_50ns_mv = $&fall50"
 else
-  echo "vo2 drifted $&drift V before the step, so no slew figure"
-end
-
-* measure the quiescent current with vo1 at its no-load level
-alterparam vo1_start = $vo1_noload
-alterparam vo1_floor = $vo1_noload
-alterparam vo2_start = $vin_v
-reset
-save v(supply) v(vo1) v(vo2) v(xdut.rise) i(vsub) i(vmain) i(vhold) i(vstage) @n.xdut.xmpu.nsg13_hv_pmos[ids]
-tran 0.1u 40u
-meas tran iq_avg avg i(vstage) from=30u to=40u
-meas tran imain_avg avg i(vmain) from=30u to=40u
-meas tran vo2_idle avg v(vo2) from=30u to=40u
-let iq_ua = iq_avg*1e6
-let main_na = imain_avg*1e9
-let headroom = $vin_v - vo2_idle
-if headroom < 0.05
-  echo "stage2_iq_ua = $&iq_ua"
-  echo "stage2_main_off_na = $&main_na"
-else
-  echo "vo2 sits $&headroom V below VIN at no load, so no quiescent figure"
+  echo "vo2 drifted $&drift V from its standby level before the step, so no slew figure"
 end
 .endc
 .end
