@@ -26,7 +26,12 @@ xdownbias downbias downbias vss vss sg13_hv_nmos w=2u l=1u    $ unit, short so t
 xmainlimit maintop plimit vin vin sg13_hv_pmos w=10u l=4u ng=2 $ 5 x I_B/2, 0.1 uA at tt
 xmainrep1 upbias vo2 maintop vin sg13_hv_pmos w=0.3u l=1u     $ main pass / 5800, held at the limit from about 3 mA
 xupidle upbias plimit vin vin sg13_hv_pmos w=2u l=16u        $ I_B/8 keeps the fb follower awake at light load
-xupbias upbias upbias vss vss sg13_hv_nmos w=2u l=1u          $ unit, short so the bias follows vo2 within tens of ns
+* Build each unit of the follower's bias from two devices in series at
+* L = 1 um. They keep the short-channel behaviour of the single devices that
+* share their gates (xrisesink, xdownclose, xlimitfb), and their 8 to 10 um2
+* halve the spread of the follower's current, two sinks less one load.
+xupbias upbias upbias upbiasmid vss sg13_hv_nmos w=4.8u l=1u  $ unit, 4.8 um wide to match a 2/1 um device
+xupbiaslow upbiasmid upbias vss vss sg13_hv_nmos w=4.8u l=1u
 
 * vref follower, flipped, pull-down half
 xfollowref followref vref foldref followref sg13_hv_pmos w=2.5u l=0.5u   $ W/L 5, half the cross device
@@ -48,11 +53,16 @@ xboot fb followfb cap_cmim w=6u l=6u                                      $ 54 f
 xshuntfb followfb gatefb limitfb vin sg13_hv_pmos w=4u l=0.4u
 xlimitfb limitfb upload vin vin sg13_hv_pmos w=50u l=1u ng=10            $ caps the follower and both cross devices at 25 x bias
 xcascfb gatefb cascbias foldfb vss sg13_hv_nmos w=4u l=0.5u
-xsinkfb1 foldfb upbias vss vss sg13_hv_nmos w=2u l=1u                    $ two units, 2 x bias
-xsinkfb2 foldfb upbias vss vss sg13_hv_nmos w=2u l=1u
-xcopyfb upload upbias vss vss sg13_hv_nmos w=2u l=1u
-xupload upload upload vin vin sg13_hv_pmos w=2u l=1u
-xloadfb gatefb upload vin vin sg13_hv_pmos w=2u l=1u                     $ 1 x bias, so the follower carries 1 x
+xsinkfb1 foldfb upbias sinkmid1 vss sg13_hv_nmos w=4.8u l=1u             $ two units, 2 x bias
+xsinkfb1low sinkmid1 upbias vss vss sg13_hv_nmos w=4.8u l=1u
+xsinkfb2 foldfb upbias sinkmid2 vss sg13_hv_nmos w=4.8u l=1u
+xsinkfb2low sinkmid2 upbias vss vss sg13_hv_nmos w=4.8u l=1u
+xcopyfb upload upbias copymid vss sg13_hv_nmos w=4.8u l=1u
+xcopyfblow copymid upbias vss vss sg13_hv_nmos w=4.8u l=1u
+xupload upload upload uploadmid vin sg13_hv_pmos w=4.2u l=1u           $ 4.2 um wide to match a 2/1 um device, for xlimitfb
+xuploadlow uploadmid upload vin vin sg13_hv_pmos w=4.2u l=1u
+xloadfb gatefb upload gatefbmid vin sg13_hv_pmos w=4.2u l=1u             $ 1 x bias, so the follower carries 1 x
+xloadfblow gatefbmid upload vin vin sg13_hv_pmos w=4.2u l=1u
 
 * pull-down boost
 * The cross device idles against a sink of 2.5 times its current, so the
@@ -69,8 +79,8 @@ xdownoff down start vss vss sg13_hv_nmos w=1u l=0.45u                     $ hold
 
 * pull-up transconductor
 xcrossup upsense vref followfb followfb sg13_hv_pmos w=4u l=0.4u        $ W/L 10, 1.6 x the follower
-xupsense upsense upsense vss vss sg13_hv_nmos w=2u l=1u                  $ small and fast, its mismatch is common to the twin
-xupmirror up upsense vss vss sg13_hv_nmos w=10u l=1u ng=2                $ x5
+xupsense upsense upsense vss vss sg13_hv_nmos w=4u l=1u                  $ 4 um2 against 20, which sets the standing current's spread
+xupmirror up upsense vss vss sg13_hv_nmos w=20u l=1u ng=4                $ x5
 xupdiode up up vin vin sg13_hv_pmos w=10u l=4u ng=2
 xupout vo2 up vin vin sg13_hv_pmos w=10u l=4u ng=2                       $ 1:1, 40 um2 against its twin
 
