@@ -661,66 +661,93 @@ load_step_overshoot_cold_high, met before at 185 mV, missed at 228 mV,
 phase_margin_mismatch read 39.0 to 103.2 degrees, and one sample at ss,
 85 C, 3.0 V swung by 1.23 V at 10 mA in the quiescent bench, a limit cycle.
 
-**Status.** Not kept, because rows that met before missed. The change is
-on the branch integrate of this repository, and load_regulation_mismatch
-and output_error_heavy stand in signoff/pending. A next attempt should take
-the replica's share out of the offset without the heavier copies on repd,
-for example by a current limit on the replica from a few mA as the OTA's
-xmainlimit does, so that it adds nothing at 10 mA.
+**Status.** Not kept, because rows that met before missed (doc/attempts,
+load_regulation_mismatch 1).
 
-Handover to the main pass, first cut
-------------------------------------
+**Second attempt, kept.** Each fold side takes the replica's share through
+two separate 8/4 um copies (64 um2 a side against 16 um2), placed ABBA, and
+every device on repd has L = 4 um. xrep is 1.4/4 um, 1/5000 of the main
+pass, into a 32/4 um diode at twice a side's copy current, so repd stays
+within about 2.5 times its former time constant. In the signoff run of
+2026-12-23 load_regulation_mismatch read 1.48 to 5.58 mV at tt and 1.21 to
+5.85 mV at fast_hot (3 of 20 over 5 mV), output_error_heavy -1.36 to
++1.33 %, and load_step_overshoot_cold_high and the quiescent bench's
+ripple rows met. The fold sinks and the PMOS mirror load keep their own
+mismatch, an offset that gm1 scales down as the load grows, so a floor is
+left even with ideal copies (doc/attempts, load_regulation_mismatch 2).
+load_regulation_mismatch stays in signoff/pending. A third attempt would
+let the replica lift the gate of the large fold sinks themselves.
 
-**Aim.** Below I_ON vo2 rests at VIN and the main pass is off, so on a load
-step vo2 must slew down by a VSG of the main pass before the main pass
-conducts. The plan holds the main pass at a standby current instead
-(0.1 to 0.2 uA at fast_hot), so that vo2 starts the step about a VSG lower.
+Handover to the main pass
+-------------------------
 
-**What was tried.** A first cut in ldo_stage2 and ldo_ffota was
-built on the schematic: a standby diode that is one finger of the main pass
-(10/0.4 um) at I_B/46, a return pull-down that follows vo2 from the
-standby level down to vss, and a feed node through sixteen main-pass fingers
-gated by vo2 that sources every pull-up on vo2 (stage2's xup and xmpu, the
-OTA's xupout, its twin and xliftout), so that the pull-ups deliver at most
-16/70 of the main pass current and stop at the standby level. A bypass of
-the feed while VIN ramps kept the start-up overshoot at fast_hot under 5 %.
-In ``signoff sim`` runs of the quiescent, dcreg, ion, loadstep, startup
-and loop benches at the three corners on the schematic (2026-12-23, with a
-10-sample main_pass_idle row) it met main_pass_idle (0.13 to 0.18 uA at fast_hot and
-0.07 to 0.10 uA at ss, 85 C, 3.0 V over 10 samples), the quiescent rows
-(1.50 uA, core 0.97 uA at tt) and I_ON (445 to 746 uA), and the open
-load_step_overshoot fell to 82 mV at fast_hot, because vo2 no longer
-overshoots its level at the end of the slew. The undershoot did not follow:
-351 to 355 mV at the corners with 100 pF against 349 to 353 mV before,
-398 mV at ss, 85 C, 1.5 V, and 459 to 495 mV with no load capacitor.
+**Aim.** Below I_ON vo2 rested at VIN and the main pass was off, so on a
+load step vo2 had to slew down by a VSG of the main pass before the main
+pass conducted, and the feedforward boost then overdrove vo2: vout rang
+238 mV above its 10 mA level at fast_hot with no load capacitor, the open
+load_step_overshoot.
 
-A sub-pass share of stage1's dynamic bias (a replica of the sub pass on vo1,
-clamped at the tail current) rang at 200 to 300 kHz at no load and 1 uA
-in ``signoff sim`` of the quiescent bench at tt on the schematic,
-because the cascode branches carried its changes and the mirror delayed
-one side. A fixed second tail source, taken back out of the replica's share
-so that the tail at 10 mA was unchanged, deepened the step instead: with the
-standby and the replica copies of the previous note, ``signoff sim`` of the
-loadstep bench at slow_cold on the schematic gave 411 mV at ss, 85 C, 1.5 V
-against 401 mV without the second source, and the 100 pF
-step at slow_cold, -40 C, 3.0 V stopped with 'timestep too small'. It was
-dropped.
+**First cut, not kept.** A standby diode of one main-pass finger at I_B/46,
+a return pull-down that followed vo2 from the standby level to vss, and a
+feed through sixteen main-pass fingers gated by vo2 that sourced every
+pull-up on vo2, with a bypass of the feed while VIN ramps on 0.2 pF. On the
+schematic it met main_pass_idle and cut load_step_overshoot to 82 mV at
+fast_hot, but with the core extracted and the heavier replica copies of the
+previous note it missed startup_overshoot (8.1 % at slow_cold, no load
+capacitor) and load_release_settling (1.11 %). A sub-pass share of stage1's
+dynamic bias rang at 200 to 300 kHz at 1 uA, and a fixed second tail source
+deepened the step at ss, 85 C, 1.5 V (411 against 401 mV), so neither was
+kept.
 
-With the core redrawn and extracted, ``signoff run signoff/ldo.toml`` of
-2026-12-23 on the standby and the replica copies together missed rows that
-met before: startup_overshoot 8.1 % at slow_cold with no load capacitor
-(4.9 % on the schematic), load_release_settling 1.11 % at slow_cold with
-100 pF and 1.08 % at -40 C, 3.0 V, and load_step_undershoot_hot_low 408 to
-433 mV over its 10 samples. One sample of the ion bench at slow_cold gave no
-I_ON and one loop run at 500 uA stopped in its operating point.
+**Design.** ldo_stage2 holds the standby. xstandby, one main-pass finger as
+a diode, and the shift device xshift run at I_B/46 from a long sink, so
+the main pass idles at about 70 times that finger's current. The four
+return units sit one VSG of xshift below the standby node with their
+sources on vo2, so they pull vo2 down while it is above the standby level
+and are off once it is below. Stage2's pull-ups (xupa to xuph and the boost
+xmpu) draw from a feed node that six main-pass fingers gated by vo2 supply,
+and the OTA's linear pull-up and its DC twin draw from two fingers of their
+own (xupfeed), so the pull-ups can give at most 6/70 and 2/70 of the main
+pass current and starve as vo2 nears the standby level. The OTA's lift
+boost stays on VIN, since it idles off in regulation. While VIN ramps, the
+switch xbypass feeds the pull-ups from VIN until ramp, charged at I_B/2
+into 0.21 pF, catches up with VIN: with a starved feed vo2 lagged VIN and
+the main pass pushed 1.5 to 2 uA into vout, 6.2 % of start-up overshoot at
+fast_hot on the schematic. The new rows of the core are drawn beside the
+release clamp, so that every row on vo1 and vo2 keeps its place: with them
+stacked into the left column the extracted hot-low step read 410.9 mV
+against 398.65 mV (``signoff sim`` of the loadstep bench at ss, 85 C,
+1.5 V, 2026-12-23).
 
-**Status.** The standby is not in the design. It is kept on the branch
-integrate of this repository (with the replica copies of the previous note)
-for the next attempt, which must first trace
-the start-up overshoot that the extraction added: the feed's bypass rides
-on a 0.2 pF capacitor and the gate load of twenty more main-pass fingers on
-vo2. The undershoot is not set by vo2's start level alone, so
-load_step_undershoot_stretch stays missed with its attempts in doc/attempts/.
+**Figures.** ``signoff run signoff/ldo.toml`` of 2026-12-23 on the design
+with the standby, the replica copies of attempt 2 (doc/attempts,
+load_regulation_mismatch 2) and the OTA's follower bias of the next note,
+extracted core:
+
+- main_pass_idle 0.129 to 0.154 uA at fast_hot and 0.058 to 0.076 uA at ss,
+  85 C, 3.0 V over 10 samples each (at most 0.3 uA);
+- quiescent_current 1.50 uA at tt, core_quiescent_current 0.97 uA
+  (``signoff run signoff/ldo_core.toml`` of the same day);
+- I_ON 361 to 536 uA at tt, 294 to 412 uA at slow_cold and 475 to 693 uA at
+  fast_hot over 30 samples each;
+- load_step_overshoot 88.2 mV at most (tt, 100 pF), 5.6 mV at fast_hot with
+  no load capacitor, where it was 237.7 mV;
+- load_release_overshoot up to 362.7 mV at fast_hot with no load capacitor
+  (343 mV before), startup_overshoot up to 2.99 % at fast_hot and 1.00 % at
+  slow_cold with no load capacitor (0.15 % before);
+- load_step_undershoot 352 to 354 mV at the corners with 100 pF, 393 to
+  418 mV at ss, 85 C, 1.5 V over 10 samples, and 466 to 517 mV with no load
+  capacitor.
+
+**Status.** Kept. It closes load_step_overshoot and meets main_pass_idle,
+but it does not lower the undershoot: the first dip comes near 1 mA, before
+the main pass is needed, while the sub pass alone carries the step and vo1
+is pulled down through Cc (waveform of the loadstep bench at fast_hot with
+no load capacitor, 2026-12-23). load_step_undershoot_hot_low,
+load_step_undershoot_no_cap and the stretch stay open. The current into
+vo2 from the standby near I_ON was not measured apart; the spread of I_ON
+above is the only figure that bounds it. Stage1's dynamic bias still
+follows the main pass alone.
 
 Phase margin over mismatch at 10 mA
 -----------------------------------
@@ -752,13 +779,30 @@ margin at every 0 dB crossing from the phase wrapped into (-180, 180], and
 tests/cases/turn.spice, whose phase falls a whole turn in a notch under
 0 dB below its crossover, holds it to the margin of its transfer function.
 
-**Fix.** None yet. The heavier replica copies of the previous note did not
-raise the least margin (39.0 degrees in the signoff run of 2026-12-23 with
-them). The follower's bias devices in the OTA (xsinkfb1, xsinkfb2, xcopyfb,
-xupbias, xupload, xloadfb) at four times their area, with the follower and
-xcrossup, would halve the pull-up's spread at the cost of a slower upbias
-node; that change has not been simulated, and phase_margin_mismatch stands
-in signoff/pending.
+**Fix.** Every unit of the follower's bias is now two L = 1 um devices in
+series, widened so that the pair matches the former 2/1 um unit (4.8 um for
+the NMOS units xupbias, xsinkfb1, xsinkfb2 and xcopyfb, 4.2 um for the PMOS
+units xupload and xloadfb), so each unit has 8 to 10 um2 against 2 um2. The
+heavier proposal, four times the area at a longer L, was dropped after a
+single-device check: a 2/1 um copy of a 4/2 um diode carries about 0.52
+times its current, which would have halved the shares of xrisesink and
+xdownclose. The pull-up's sense mirror went from 2/1 um to 4/1 um with
+its x5 output, and with less narrow-width error its real ratio rose from
+4.16 to 4.88, so the nominal pull-up at slow_cold is 445 nA against 374 nA.
+Hand decks at each loop run's operating point over the bench's 10 samples
+at slow_cold, 10 mA and no load capacitor gave 177 to 771 nA (177 to 520 nA
+before, on another draw): the follower's bias and the mirror now spread
+less (0.10 and 0.13 in log sigma, against 0.28 and 0.22), and what remains
+is the cross device against the follower with stage1's offset, and the
+upbias limit. phase_margin_mismatch reads 54.1 to 90.7 degrees over its 40
+runs in the signoff run of 2026-12-23 (slow_cold 54.1 to 76.1, fast_hot
+81.6 to 90.7), and phase_margin 68.6 degrees at least.
+
+Each change of the drawn core renumbers its devices, so a sample of the
+extracted netlist draws another die after every redraw: sample 3, the
+least margin before, read 55.5 degrees after the replica change alone,
+while sample 7 read 41.7. Figures of one sample number before and after a
+change are therefore not a comparison of the same die.
 
 Solver breakdown in the loop bench's start
 ------------------------------------------
@@ -784,3 +828,29 @@ mismatch, because 20 samples there would add about five minutes to CI, and
 ``make mismatch`` draws only 10, so this condition is held by the run
 above alone. The latch moves into its own block with a decisive set in the
 sequencing work.
+
+Two outcomes of the step without load capacitor at fast_hot
+-----------------------------------------------------------
+
+**Finding.** The loadstep bench at fast_hot with no load capacitor reads its
+lowest vout, 0.601 V, 14 ns after the edge starts, while the load has moved
+by only 0.14 mA. vout then rings near 47 MHz for about 100 ns, and the first
+ring sets step_overshoot_mv (237.7 mV on the design before the standby).
+Copies of the same generated deck run by hand (2026-12-23, extracted core
+of commit f13f9d7) gave this outcome with gear or trap integration, with
+reltol 1e-5, with steps of at most 5 ns and with a tenth of the print step.
+Copies that only saved more nodes (cc, fb, release and the supply current
+together) or that put a 0 V ammeter in the main pass's source took the
+other outcome: vout falls smoothly with the load to its first dip, 0.850 V
+at 70.098 us (349 mV of undershoot), and the highest ring after it is
+89 mV above the 10 mA level. A change of the save list does not change the
+circuit, so one of the two is an artefact of the simulator, but which one
+was not traced. Its first 2 mV fall within 0.5 ns of the edge, when the
+load has moved by 5 uA, makes the deep dip the suspect one.
+
+**Status.** Not resolved. The rows read the bench's own deck, and a bench
+change that only moves the outcome would be a work-round of the figure, so
+none was made. With the main-pass standby the signoff run of 2026-12-23
+reads 496.9 mV of undershoot and 5.6 mV of step overshoot at fast_hot with
+no load capacitor. Whether that deck still has two outcomes was not
+checked.

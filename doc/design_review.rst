@@ -469,10 +469,9 @@ The review that filed the handover work (commit 2047cd9, extracted core)
 and the review of revision 3 of the plan found the cases below. Figures in
 the last column are from ``signoff run signoff/ldo.toml`` of 2026-12-23 on
 the design as it stands unless the cell names another run. Figures of
-the first cuts that were not kept come from the runs that the design notes
-name (Handover to the main pass, first cut, and Load-dependent offset of
-stage1's load replica). The handover itself is not in the design yet, so
-most cases stay open.
+the cuts that were not kept come from the runs that the design notes name
+(Handover to the main pass, and Load-dependent offset of stage1's load
+replica).
 
 .. list-table::
    :header-rows: 1
@@ -489,14 +488,17 @@ most cases stay open.
        1.5 V and 391 to 456 mV over 10 samples there; 540 to 600 mV with
        no load capacitor at fast_hot.
      - breaks load_step_undershoot on some dies
-     - Not fixed. A main-pass standby (first cut on the branch integrate)
-       closed load_step_overshoot on the schematic (82 mV) but did not
-       lower the undershoot (351 to 355 mV at the corners) and, with the
-       core extracted, broke startup_overshoot and load_release_settling.
-       Three attempts on the stretch are in doc/attempts/.
-     - rows load_step_undershoot_hot_low (10 samples) and
-       load_step_undershoot_no_cap, both in signoff/pending;
-       load_step_undershoot_stretch, missed
+     - The main-pass standby is in the design and closes
+       load_step_overshoot (88.2 mV at most), but the undershoot stays:
+       its first dip comes near 1 mA, while the sub pass alone carries the
+       step (393 to 418 mV over 10 samples at ss, 85 C, 1.5 V; 466 to
+       517 mV with no load capacitor). At fast_hot with no load capacitor
+       the bench's deck gave one of two outcomes of the simulator, not
+       traced.
+     - rows load_step_undershoot_hot_low, load_step_settling_hot_low and
+       load_step_undershoot_no_cap; the first and the last in
+       signoff/pending; load_step_undershoot_stretch, missed with three
+       attempts
    * - H2
      - Stage1's dynamic bias follows the main pass only, so between 1 uA
        and I_ON it runs at its idle tail.
@@ -504,26 +506,29 @@ most cases stay open.
      - Not fixed. A sub-pass replica clamped at the tail rang at 200 to
        300 kHz at 1 uA; a fixed second tail source deepened the step at
        ss, 85 C, 1.5 V (411 against 401 mV on the schematic).
-     - design notes, Handover to the main pass, first cut
+     - design notes, Handover to the main pass
    * - H3
      - Phase margin over mismatch at slow_cold, 10 mA: 39.9 to 86.8 deg
        over 20 samples, and two samples read over 400 deg.
      - breaks phase_margin on some dies; a bench that passes any margin
      - The loop bench reads every 0 dB crossing with the phase wrapped
-       into (-180, 180] and refuses a loop with no crossing. The low
-       samples are those with the weakest pull-up of the feedforward OTA
-       (91 to 178 nA against 374 nA); its mend is not simulated yet.
+       into (-180, 180] and refuses a loop with no crossing. The OTA's
+       follower bias is built from series units of four to five times the
+       area: 54.1 to 90.7 deg over 40 runs. The loop bench's power-up in
+       20 ns steps carries KLU through the hold latch's flip that stopped
+       one sample at 1 uA.
      - tests/test_benches.py, test_turned_loop (tests/cases/turn.spice);
-       row phase_margin_mismatch, in signoff/pending
+       row phase_margin_mismatch, met; the 1 uA condition by the
+       20-sample run that the design notes name
    * - H4
      - Load regulation over mismatch: up to 16.7 mV over 30 samples at tt,
        and |mean| + 3 sigma of the output error 2.65 % at 10 mA.
      - breaks load_regulation and output_error on some dies
-     - Traced to the fold copies of stage1's load replica. Heavier copies
-       gave 0.59 to 5.95 mV but broke load_step_overshoot_cold_high and
-       set a limit cycle in one sample, and were not kept.
-     - rows load_regulation_mismatch and output_error_heavy, in
-       signoff/pending
+     - Traced to the fold copies of stage1's load replica, now split into
+       two 32 um2 copies a side at L 4 um: 1.21 to 5.85 mV over 20 runs
+       (3 over 5 mV) and output_error_heavy within -1.36 to +1.33 %.
+     - rows load_regulation_mismatch (in signoff/pending, two attempts)
+       and output_error_heavy, met
    * - H5
      - The model's noise is a decomposition of one transistor run (M6).
      - noise_model cannot fail for a reason in the model
@@ -533,21 +538,22 @@ most cases stay open.
      - A standby replica of 1/10^5 of the main pass would set 0.2 to 0.5 mA
        at fast_hot.
      - breaks quiescent_current and the output level
-     - The first cut used one main-pass finger (1/70) at I_B/46: 0.13 to
-       0.18 uA at fast_hot and 0.07 to 0.10 uA at ss, 85 C, 3.0 V over 10
-       samples on the schematic. It is not in the design.
-     - row main_pass_idle (met with the main pass off, vo2 at VIN)
+     - The standby replica is one main-pass finger (1/70) at I_B/46:
+       0.129 to 0.154 uA at fast_hot and 0.058 to 0.076 uA at ss, 85 C,
+       3.0 V over 10 samples each.
+     - row main_pass_idle, met
    * - 16
      - Pull-ups on vo2 against a standby clamp would stand at 2.2 uA.
      - breaks quiescent_current
-     - In the first cut every pull-up is sourced through main-pass fingers
-       gated by vo2, so it stops at the standby level: quiescent 1.50 uA
-       and core 0.97 uA at tt on the schematic. Not in the design.
-     - rows quiescent_current and core_quiescent_current
+     - Every pull-up on vo2 but the OTA's idle lift boost is sourced
+       through main-pass fingers gated by vo2, so it stops at the standby
+       level: quiescent 1.50 uA and core 0.97 uA at tt.
+     - rows quiescent_current and core_quiescent_current, met
    * - 17
      - A sub-pass share of stage1's bias left on at 10 mA would widen the
        heavy-load crossover where the margin is already short.
      - breaks phase_margin_mismatch
      - No sub-pass share was kept (H2), so the 10 mA tail is unchanged.
-       The cause of the low-margin samples was found first (H3).
-     - row phase_margin_mismatch
+       The cause of the low-margin samples was found and mended first
+       (H3).
+     - row phase_margin_mismatch, met

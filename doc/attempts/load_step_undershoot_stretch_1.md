@@ -8,7 +8,7 @@ off, so that vo2 starts the step about a VSG of the main pass below VIN. A
 standby diode of one main-pass finger at I_B/46 sets the level, a return
 pull-down brings vo2 back to it, and every pull-up on vo2 is sourced
 through sixteen main-pass fingers gated by vo2 (ldo_stage2 and ldo_ffota,
-design notes, Handover to the main pass, first cut).
+design notes, Handover to the main pass, first cut, not kept).
 
 Runs: `signoff sim signoff/ldo.toml loadstep quiescent --samples 0
 --schematic` at the three corners on 2026-12-23, with ldo_stage1 as it
