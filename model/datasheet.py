@@ -474,7 +474,9 @@ def simulate(name, arguments, reuse):
     """Run signoff sim into build/datasheet/NAME, or reuse its run, and return the command and folder."""
     folder = RUNS / name
     log = RUNS / f"{name}.log"
-    command = ["signoff", "sim", CONFIGS["ldo"], *arguments, "-j", "3", "--out", str(folder.relative_to(ROOT))]
+    # leave out the mismatch samples of rows that have them, since the plots draw the corners alone
+    command = ["signoff", "sim", CONFIGS["ldo"], *arguments, "--samples", "0", "-j", "3",
+               "--out", str(folder.relative_to(ROOT))]
     if not reuse:
         RUNS.mkdir(parents=True, exist_ok=True)
         print(f"running {' '.join(command)}", flush=True)

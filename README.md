@@ -139,7 +139,10 @@ load_step_undershoot_no_cap (466 to 517 mV) and load_regulation_mismatch
 margin at every 0 dB crossing with the phase wrapped, since the continuous
 phase can start a turn off when the return ratio has a right-half-plane
 pole. `signoff run signoff/ldo.toml` takes 54 minutes on 8 cores, and that
-time stands in `signoff/pending`.
+time stands in `signoff/pending`. The results table and doc/datasheet.md
+were not regenerated for the standby: they still hold the signoff run of
+the design before it, and the figures of this paragraph come from the
+signoff run of 2026-12-23 on the standby.
 
 The model (model/ldo_model.py) predicts the output level, the untrimmed
 output error, load and line regulation and the output noise density from
