@@ -1,6 +1,6 @@
 # LDO regulator
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := quiescent loop loadstep dcreg psr accuracy startup biasstart ion
+BENCHES := quiescent loop loadstep dcreg psr accuracy startup restart biasstart ion
 BLOCKS := stage1 ffota stage2
 PYTHON_EXE ?= /opt/eda/bin/python3
 

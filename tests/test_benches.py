@@ -18,6 +18,7 @@ FIGURES = {
     "psr": ["psr_db"],
     "accuracy": ["error_pct"],
     "startup": ["settle_pct", "overshoot_pct"],
+    "restart": ["settle_pct", "overshoot_pct"],
     "ion": ["ion_ua", "settle_pct"],
 }
 BENCHES = list(FIGURES)
@@ -146,6 +147,16 @@ class KnownFigures(unittest.TestCase):
         self.assertAlmostEqual(bump["settle_pct"], share, delta=0.05)
         self.assertLess(dip["overshoot_pct"], 0.05)
         self.assertAlmostEqual(dip["settle_pct"], share, delta=0.05)
+
+    def test_second_power_up(self):
+        first = simulate("bump", ["restart"], accepted=True)["restart"]
+        second = simulate("rebump", ["restart"], accepted=True)["restart"]
+        # the bump of the first power-up is not judged
+        self.assertLess(first["overshoot_pct"], 0.05)
+        self.assertLess(first["settle_pct"], 0.05)
+        # 90 mV before the settling window opens, 30 mV inside it
+        self.assertAlmostEqual(second["overshoot_pct"], 0.09 / 1.21 * 100, delta=0.05)
+        self.assertAlmostEqual(second["settle_pct"], 0.03 / 1.21 * 100, delta=0.05)
 
     def test_threshold_split(self):
         figures = simulate("split", ["ion"], accepted=True)["ion"]

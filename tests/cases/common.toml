@@ -43,5 +43,9 @@ name = "startup"
 deck = "benches/startup.sp"
 
 [[bench]]
+name = "restart"
+deck = "benches/restart.sp"
+
+[[bench]]
 name = "ion"
 deck = "benches/ion.sp"
