@@ -854,3 +854,65 @@ none was made. With the main-pass standby the signoff run of 2026-12-23
 reads 496.9 mV of undershoot and 5.6 mV of step overshoot at fast_hot with
 no load capacitor. Whether that deck still has two outcomes was not
 checked.
+
+Start-up after VIN has been off
+-------------------------------
+
+**Failure.** The restart bench powers the regulator up, lets VIN fall to
+0 V in 10 us, keeps it there for 20 us, 100 us or 1 ms, and ramps it up
+again in 10 us. On the second ramp vout overshot by 6.8 to 11.2 % at tt
+(``signoff sim`` of the restart bench, 2026-12-24, extracted core of
+commit 5ab4c09), against startup_overshoot's 5 %. The first start-up met
+the row at every corner, and every other bench starts from 0 V.
+
+**Cause.** While VIN is off, the nodes of stage1's start-up logic keep
+their charge, because every pull-down that would empty them needs the
+bias. 20 us into the off time at tt, near was at 0.66 V and hold at 0.28 V.
+On the next ramp near held q and start low through their set devices
+against the resets, so mainhold did not hold vo2 at VIN and the main pass
+carried vout up with VIN.
+
+**First fix, not kept.** Switches on hold in series with the set devices.
+At slow_cold hold starts the second ramp at 0.38 V and coupling from VIN
+lifts it to about 0.5 V, so the resets were too weak to flip a latch that
+its keeper held clear (25 % of overshoot with 20 us off).
+
+**Fix.** Each latch is set by the VIN ramp itself: q and start have 37 fF
+to vin and mainhold and startb 37 fF to vss, so q and start rise with VIN
+whatever charge the latch kept, and the keepers then hold them. The set
+devices reach vss only through switches (xsetgate, xstartgate) on arm, a
+copy of hold with its own 10 nA source, leak and 37 fF, which stays off
+until the bias is alive and has pulled near and sat down. The switches are
+not on hold itself: there their gates and wire slowed the first start-up
+(0 to 14.2 % over 30 samples at fast_hot with no load capacitor). They sit
+in a row of their own beside stage2's reference resistors.
+
+**Figures.** ``signoff sim`` of the restart, startup and loadstep benches
+(2026-12-24, extracted core):
+
+- restart_overshoot at most 3.22 % (fast_hot, 1 ms off, 100 pF) and
+  restart_settling at most 0.13 %;
+- over 10 fixed-seed samples, restart_overshoot 0 to 1.96 % at slow_cold
+  with 20 us off and 100 pF, and 2.44 to 4.63 % at fast_hot with 1 ms off
+  and 100 pF;
+- startup_overshoot at most 3.07 % (fast_hot), and 2.0 to 3.4 % over 30
+  samples at fast_hot with no load capacitor, as before the fix (2.0 to
+  3.6 %);
+- load_step_undershoot with no load capacitor 510.3, 465.6 and 496.6 mV at
+  slow_cold, tt and fast_hot (516.8, 466 and 497 mV before).
+
+The new devices renumber the extracted netlist, so the fixed-seed samples
+are a new draw. In the signoff run of 2026-12-24 load_step_settling_hot_low
+missed in 3 of 10 samples (1.86 % at most), where the design before the fix
+met it in its first 10 samples but missed in 4 of 20 (3.08 % at most), and
+load_regulation_mismatch gave 33 of 100 samples over 5 mV at tt against 30
+of 100 before the fix (``signoff sim`` of the loadstep and dcreg benches,
+2026-12-24). Both stand in signoff/pending.
+
+**Seen, not mended.** No row judges these. At fast_hot vout rises to
+1.34 V while VIN falls from 3.0 V to 0 V in 10 us, with VIN near 1.5 V, as
+it did before the fix: vo1 falls with VIN, and the sub pass keeps
+conducting. At slow_cold with no load capacitor the second ramp lifts vout
+to 0.93 V with VIN at 1.20 V before the latch of q resolves and mainhold
+holds vo2 (0.41 V at VIN 0.85 V on the first ramp), and vout then falls to
+0 V and rises at the loop's slew rate.

@@ -557,3 +557,10 @@ replica).
        The cause of the low-margin samples was found and mended first
        (H3).
      - row phase_margin_mismatch, met
+   * - 18
+     - Power-up after VIN was off: charge kept on near held the latches
+       clear, 6.8 to 11.2 % overshoot at tt (restart bench, 2026-12-24).
+     - breaks startup_overshoot
+     - Latches set by the VIN ramp through capacitors, set devices
+       switched by a copy of hold.
+     - rows restart_overshoot and restart_settling, met

@@ -173,13 +173,13 @@ STAGE1 = [
          below=["vin", "mirror"],
          above=["topf", "topr", "pcascode", "mirror", "vo1"]),
     dict(name="stage1_latch_n",
-         elements=["tap:vss", "xneardiode", "xnearmirror", "xsatsink", "xsetnear", "xsetsat", "xinvn", "xkeepn",
-                   "tap:vss"],
-         below=["vss", "nbias", "nearfb"],
+         elements=["tap:vss", "xneardiode", "xnearmirror", "xsatsink", "xsetnear", "xsetsat:flip", "xinvn",
+                   "xkeepn", "tap:vss"],
+         below=["vss", "nbias", "nearfb", "qset"],
          above=["near", "sat", "q", "mainhold"]),
     dict(name="stage1_start_n",
          elements=["tap:vss", "xstartset", "xstartinvn", "xstartkeepn", "tap:vss", "xstartsink", "xstartpull", "tap:vss"],
-         below=["vss", "nbias", "vo2"],
+         below=["vss", "nbias", "vo2", "startclear"],
          above=["near", "start", "startb"]),
     dict(name="stage1_latch_p",
          elements=["tap:vin", "xsatd", "xsatc", "xsatb", "xsata", "xreset", "xinvp", "xkeepp", "tap:vin"],
@@ -189,6 +189,22 @@ STAGE1 = [
          elements=["tap:vin", "xstartreset", "xstartinvp", "xstartkeepp", "tap:vin"],
          below=["vin", "hold"],
          above=["start", "startb"]),
+    dict(name="stage1_switches",
+         elements=["tap:vss", "xsetgate", "xstartgate", "xarmleak", "tap:vss"],
+         below=["vss", "qset", "startclear"],
+         above=["arm"]),
+    dict(name="stage1_arm",
+         elements=["tap:vin", "xarmup", "tap:vin"],
+         below=["vin", "pbias"],
+         above=["arm"]),
+    dict(name="stage1_caps_q",
+         elements=["xqcap", "xmainholdcap", "xarmcap"],
+         below=["vin", "q", "mainhold", "vss", "arm"],
+         above=[]),
+    dict(name="stage1_caps_start",
+         elements=["xstartcap", "xstartbcap"],
+         below=["vin", "start", "startb", "vss"],
+         above=[]),
     dict(name="stage1_misc_p",
          elements=["tap:vin", "xholdvo1", "xholdvo2", "xholdup", "xtail", "xreptm", "xreptd", "xrep", "tap:vin",
                    "xrpulldiode", "xrpullup", "tap:vin"],
@@ -252,8 +268,10 @@ class Beside:
 
 
 # Stage2 and the feedforward OTA's devices on the left, with ref_err's cap over the reference
-# units, and the first stage on the right under Cc, over the reference resistors and the tall
-# stage2 devices, with the OTA's resistors and capacitors (ffota_passive) at the top
+# units, and the first stage on the right under Cc, over the reference resistors, its latch
+# capacitors and set switches, and the tall stage2 devices, with the OTA's resistors and
+# capacitors (ffota_passive) at the top. The switches stay out of the rows of stage1, because
+# lanes added there moved the wire loads of the load step.
 FLOORPLAN = Beside(
     Stack("stage2_n", "stage2_units_a", "stage2_units_b", "stage2_up_a", "stage2_up_b",
           "stage2_mirror", Beside(Stack("stage2_chains_a", "stage2_chains_b", "stage1_misc_p", align="right"), "stage2_cap"),
@@ -261,7 +279,8 @@ FLOORPLAN = Beside(
           Beside("discharge_n", "discharge_p", "pass_sub"),
           Beside(Stack("stage2_standby_n", "stage2_feed", "stage2_standby", "stage2_ramp"), "discharge_clamp"),
           align="right"),
-    Stack("stage2_res", Beside("stage1_latch_n", "stage1_latch_p", Stack("stage1_start_n", "stage1_start_p")), "stage1_loads",
+    Stack(Beside("stage2_res", Stack("stage1_caps_q", "stage1_caps_start", "stage1_switches", "stage1_arm")),
+          Beside("stage1_latch_n", "stage1_latch_p", Stack("stage1_start_n", "stage1_start_p")), "stage1_loads",
           "stage1_misc_n", "stage1_sinks_a", "stage1_sinks_b",
           Beside(Stack("stage1_pair_a", "stage1_pair_b"), "stage1_detect"), Beside("caps_cc", "caps_cm"),
           "ffota_passive"),

@@ -82,6 +82,16 @@ xholdvo1 vo1 hold vin vin sg13_hv_pmos w=2u l=0.4u    $ strong, outruns the coup
 * fb far below vref as VIN ramped, pulled vo2 down, and vout followed VIN
 * through the main pass to 10 % of overshoot. sat lets a loaded start-up
 * through, where fb stays low until the main pass conducts.
+* The nodes of both latches, of hold, near and sat keep their charge while
+* VIN is off, and at the next power-up hold may start as high as 0.5 V, which
+* leaves the resets too weak to flip a latch that is still clear. So each
+* latch is set by the VIN ramp itself through a capacitor to vin, and its
+* set devices reach vss only through a switch on arm, which stays off until
+* the bias is alive and has pulled near and sat down. arm is a copy of hold,
+* so that the switches do not load hold and delay the start-up.
+xarmup arm pbias vin vin sg13_hv_pmos w=0.5u l=4u    $ as xholdup
+xarmleak arm vss vss vss sg13_hv_nmos w=0.3u l=0.45u
+xarmcap arm vss cap_cmim w=5u l=5u
 xneartail neartail pbias vin vin sg13_hv_pmos w=1u l=4u    $ 20 nA, half a unit
 xnearfb nearfb fb neartail neartail sg13_hv_pmos w=1u l=2u
 xnearref near vref neartail neartail sg13_hv_pmos w=4u l=2u    $ 4x the fb side, near rises about 45 mV below vref
@@ -93,12 +103,15 @@ xsatc sat2 vo1 sat3 vin sg13_hv_pmos w=0.3u l=0.4u
 xsatd sat3 vo1 vin vin sg13_hv_pmos w=0.3u l=0.4u
 xsatsink sat nbias vss vss sg13_hv_nmos w=8u l=4u    $ 4 I_B, trips near 200 uA of sub pass current at tt
 xreset q hold vin vin sg13_hv_pmos w=1u l=0.4u    $ sets the hold while the bias is dead
-xsetnear q near vss vss sg13_hv_nmos w=1u l=0.45u
-xsetsat q sat vss vss sg13_hv_nmos w=1u l=0.45u
+xsetnear q near qset vss sg13_hv_nmos w=1u l=0.45u
+xsetsat q sat qset vss sg13_hv_nmos w=1u l=0.45u
+xsetgate qset arm vss vss sg13_hv_nmos w=0.5u l=0.45u    $ small, so that an arm kept near VT leaks little
 xinvp mainhold q vin vin sg13_hv_pmos w=1u l=0.4u
 xinvn mainhold q vss vss sg13_hv_nmos w=1u l=0.45u
 xkeepp q mainhold vin vin sg13_hv_pmos w=0.3u l=4u    $ weak, so either set device wins
 xkeepn q mainhold vss vss sg13_hv_nmos w=0.3u l=4u    $ weak, so the reset wins
+xqcap q vin cap_cmim w=5u l=5u    $ 37 fF each, so that q rises with VIN and mainhold stays low
+xmainholdcap mainhold vss cap_cmim w=5u l=5u
 xholdvo2 vo2 mainhold vin vin sg13_hv_pmos w=4u l=0.4u    $ strong, outruns the coupling of Cm and the feedforward pull-down
 
 * start phase
@@ -112,11 +125,14 @@ xholdvo2 vo2 mainhold vin vin sg13_hv_pmos w=4u l=0.4u    $ strong, outruns the 
 * the pull-up boost of stage2: 38 % of overshoot at ss, -40 C, 3.0 V into
 * 120 ohm (Design notes, Loaded start-up relaxation).
 xstartreset start hold vin vin sg13_hv_pmos w=1u l=0.4u    $ sets start while the bias is dead
-xstartset start near vss vss sg13_hv_nmos w=4u l=0.45u    $ clears it at the first near; wide, with weak keepers, so that start flips soon after near rises
+xstartset start near startclear vss sg13_hv_nmos w=4u l=0.45u    $ clears it at the first near; wide, with weak keepers, so that start flips soon after near rises
+xstartgate startclear arm vss vss sg13_hv_nmos w=1u l=0.45u    $ small, so that an arm kept near VT leaks little
 xstartinvp startb start vin vin sg13_hv_pmos w=1u l=0.4u
 xstartinvn startb start vss vss sg13_hv_nmos w=1u l=0.45u
 xstartkeepp start startb vin vin sg13_hv_pmos w=0.3u l=8u    $ weaker than the keeper of q: at 0.3/4 um, start lingered near its trip point and ngspice lost its time step in mismatch samples
 xstartkeepn start startb vss vss sg13_hv_nmos w=0.3u l=8u
+xstartcap start vin cap_cmim w=5u l=5u    $ as for q and mainhold
+xstartbcap startb vss cap_cmim w=5u l=5u
 xstartpull vo2 start startpd vss sg13_hv_nmos w=1u l=0.45u    $ switch, on in the start phase
 xstartsink startpd nbias vss vss sg13_hv_nmos w=10u l=4u    $ 5 units of nbias, 200 nA at tt
 
