@@ -916,3 +916,51 @@ conducting. At slow_cold with no load capacitor the second ramp lifts vout
 to 0.93 V with VIN at 1.20 V before the latch of q resolves and mainhold
 holds vo2 (0.41 V at VIN 0.85 V on the first ramp), and vout then falls to
 0 V and rises at the loop's slew rate.
+
+Start-up overshoot at -40 C and 3.0 V
+-------------------------------------
+
+**Failure.** At slow_cold, -40 C, VIN 3.0 V and 1 uA of load, vout
+overshot by 8.56 % with no load capacitor and 8.68 % with 100 pF
+(``signoff sim`` of the startup bench, 2026-12-24, extracted core of
+commit ca378e6), against startup_overshoot's 5 %. No row held that crossing
+at 1 uA; rows startup_overshoot_cold_high and startup_settling_cold_high
+now do.
+
+**Cause.** Two, from the waveforms and currents of copies of the extracted
+deck. With 100 pF: when start cleared near 28 us, ldo_ffota's vref follower
+had not come back from the ramp, where its cross device took the current
+(followref 80 mV above its level, gateref still rising at about 0.2 V/us),
+so the pull-down boost fired with fb at vref and pulled vo2 below the
+standby level. With no load capacitor: stage2's return units, far above
+their level while vo2 was held at VIN, took 25 uA from the hold and pulled
+vo2 down at about 10 V/us when it let go; vout dipped through Cm and the
+loop then overshot.
+
+**Fix.** The boost is held off by boostoff, which xboostoffup keeps at VIN
+through the start phase and xboostoffsink (I_B/2 into 37 fF) lets fall over
+a few microseconds after it, so that the follower has settled. The return
+units' drains reach vss through xretlim, about four units of nbias, so
+vo2 comes down from VIN to the standby level at a capped current.
+
+**First cut, not kept.** xretlim as ten units at L 4 um, 160 um2 of gate on
+nbias: start-up overshoot at fast_hot, -40 C, 3.0 V rose to 3.85 % with no
+load capacitor (3.40 % before the fix), 2.21 to 4.41 % over 10 samples. At
+L 1 um and four units it is 3.51 %.
+
+**Figures.** Signoff run of 2026-12-24 with the fix (extracted core):
+startup_overshoot_cold_high 0.25 and 0.13 % at slow_cold (no load
+capacitor, 100 pF) and 3.51 and 2.43 % at fast_hot; startup_settling_cold_high
+at most 0.27 %. Over 10 fixed-seed samples (``signoff sim`` of the startup
+bench, 2026-12-24) overshoot is at most 1.25 % at slow_cold and 1.00 to
+4.30 % at fast_hot with no load capacitor (3.64 % at most with 100 pF), and
+settling at most 0.29 %. At slow_cold vo2 comes down from VIN to the
+standby level over about 16 us at the capped current, and vout is 0.25 %
+low 50 us in and settled by 80 us. Without mismatch the step at ss, 85 C,
+1.5 V gives 397.9 mV of undershoot and 0.84 % of settling, against
+401.2 mV and 0.85 % before the fix (``signoff sim`` of the loadstep bench).
+
+**Seen, not mended.** No row judges it. At fast_hot, -40 C, 3.0 V vout
+peaks at the end of the VIN ramp, held there by the release boost's
+25 mV threshold, and then falls to 1.152 V (4 % low) about 15 us into the
+start-up before the loop brings it back by 30 us, as before the fix.

@@ -564,3 +564,9 @@ replica).
      - Latches set by the VIN ramp through capacitors, set devices
        switched by a copy of hold.
      - rows restart_overshoot and restart_settling, met
+   * - 19
+     - Start-up at ss, -40 C, 3.0 V: boost and return pulled vo2 below
+       standby at release, 8.7 % overshoot (2026-12-24).
+     - breaks startup_overshoot
+     - Boost held off past the start phase; return capped.
+     - rows startup_overshoot_cold_high, startup_settling_cold_high, met

@@ -1,8 +1,8 @@
 * LDO control core
 .subckt ldo_core vin vss vref fb vout vo2 nbias pbias ncascode pcascode
-xstage1 vin vss vref fb vo1 cc ccp vo2 release start nbias pbias ncascode pcascode ldo_stage1
+xstage1 vin vss vref fb vo1 cc ccp vo2 release boostoff nbias pbias ncascode pcascode ldo_stage1
 xstage2 vin vss vo1 vo2 nbias pbias ldo_stage2
-xffota vin vss vref fb vo1 vo2 start nbias ldo_ffota
+xffota vin vss vref fb vo1 vo2 boostoff nbias ldo_ffota
 xsub vin vo1 vout ldo_pass_sub
 xdischarge vin vss vo1 vout release nbias pbias ldo_discharge
 

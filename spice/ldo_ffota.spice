@@ -1,5 +1,5 @@
 * LDO feedforward OTA
-.subckt ldo_ffota vin vss vref fb vo1 vo2 start nbias
+.subckt ldo_ffota vin vss vref fb vo1 vo2 boostoff nbias
 
 * limit reference, I_B/2
 xlimitsink plimit nbias vss vss sg13_hv_nmos w=1u l=4u        $ half a unit of nbias
@@ -75,7 +75,7 @@ xdownsink down downbias vss vss sg13_hv_nmos w=10u l=1u ng=2             $ 5 x b
 xdownclose down upbias vss vss sg13_hv_nmos w=5u l=0.5u                  $ narrow, so the step on down barely kicks upbias
 xdowndiode down down vss vss sg13_hv_nmos w=1u l=0.5u
 xdownout vo2 down vss vss sg13_hv_nmos w=20u l=0.5u ng=4                 $ 20 x the excess
-xdownoff down start vss vss sg13_hv_nmos w=1u l=0.45u                     $ holds the boost off in stage1's start phase
+xdownoff down boostoff vss vss sg13_hv_nmos w=1u l=0.45u                  $ holds the boost off in stage1's start phase and shortly after
 
 * pull-up transconductor
 xcrossup upsense vref followfb followfb sg13_hv_pmos w=4u l=0.4u        $ W/L 10, 1.6 x the follower

@@ -1,5 +1,5 @@
 * LDO first stage
-.subckt ldo_stage1 vin vss vref fb vo1 cc topr vo2 release start nbias pbias ncascode pcascode
+.subckt ldo_stage1 vin vss vref fb vo1 cc topr vo2 release boostoff nbias pbias ncascode pcascode
 
 * tail, 100 nA
 xtail tail pbias vin vin sg13_hv_pmos w=5u l=4u    $ 2.5 units of pbias, weak inversion so VSD 0.15 V is enough at 1.5 V
@@ -135,6 +135,14 @@ xstartcap start vin cap_cmim w=5u l=5u    $ as for q and mainhold
 xstartbcap startb vss cap_cmim w=5u l=5u
 xstartpull vo2 start startpd vss sg13_hv_nmos w=1u l=0.45u    $ switch, on in the start phase
 xstartsink startpd nbias vss vss sg13_hv_nmos w=10u l=4u    $ 5 units of nbias, 200 nA at tt
+* boostoff holds the OTA's pull-down boost off through the start phase and for
+* a few microseconds after it. When start clears, the OTA's vref follower has
+* not yet come back from the ramp, where its cross device took the current,
+* and a boost let on at once pulled vo2 below the standby level with fb at
+* vref (Design notes, Start-up overshoot at -40 C and 3.0 V).
+xboostoffup boostoff startb vin vin sg13_hv_pmos w=1u l=0.4u    $ switch, holds boostoff at vin while start is high
+xboostoffsink boostoff nbias vss vss sg13_hv_nmos w=1u l=4u    $ I_B/2 discharges the cap once start clears
+xboostoffcap boostoff vss cap_cmim w=5u l=5u    $ 37 fF, about 4 us from 3.0 V to the boost switch's VT at tt
 
 * release slew boost
 * A 1:2 pair trips near 25 mV of error with fb above vref, at a low density

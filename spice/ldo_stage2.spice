@@ -54,10 +54,11 @@ xuph vo2 ref_err feed vin sg13_hv_pmos w=0.8u l=16u
 xstandby standby standby vin vin sg13_hv_pmos w=10u l=0.4u ; one main pass finger
 xshift shifted shifted standby vin sg13_hv_pmos w=4u l=2u ; unit of the return
 xstandbysink shifted nbias vss vss sg13_hv_nmos w=0.5u l=46u ; I_B/46, about 1 nA at tt
-xreturna vss shifted vo2 vin sg13_hv_pmos w=4u l=2u ; four units, 4 I_B/46 at the standby level
-xreturnb vss shifted vo2 vin sg13_hv_pmos w=4u l=2u
-xreturnc vss shifted vo2 vin sg13_hv_pmos w=4u l=2u
-xreturnd vss shifted vo2 vin sg13_hv_pmos w=4u l=2u
+xreturna retlim shifted vo2 vin sg13_hv_pmos w=4u l=2u ; four units, 4 I_B/46 at the standby level
+xreturnb retlim shifted vo2 vin sg13_hv_pmos w=4u l=2u
+xreturnc retlim shifted vo2 vin sg13_hv_pmos w=4u l=2u
+xreturnd retlim shifted vo2 vin sg13_hv_pmos w=4u l=2u
+xretlim retlim nbias vss vss sg13_hv_nmos w=5u l=1u ; about four nbias units, 160 nA at tt: caps the return while the hold keeps vo2 at VIN, in 5 um2 of gate on nbias
 xfeeda feed vo2 vin vin sg13_hv_pmos w=20u l=0.4u ng=2 ; six main pass fingers, few, since their gates load vo2
 xfeedb feed vo2 vin vin sg13_hv_pmos w=20u l=0.4u ng=2
 xfeedc feed vo2 vin vin sg13_hv_pmos w=20u l=0.4u ng=2
