@@ -960,6 +960,16 @@ low 50 us in and settled by 80 us. Without mismatch the step at ss, 85 C,
 1.5 V gives 397.9 mV of undershoot and 0.84 % of settling, against
 401.2 mV and 0.85 % before the fix (``signoff sim`` of the loadstep bench).
 
+**Costs of the fix, no row judges them.** boostoff falls in about 5 us at
+tt, 1.8 V, 8 us at slow_cold, 1.5 V and 18 us at slow_cold, -40 C, 3.0 V
+after start clears, and for that time the OTA's pull-down boost is off. The
+capped return brings vo2 down from VIN at about 27 mV/us at slow_cold,
+1.5 V, so vo2 is still 0.12 V above its standby level when the step bench
+steps the load 40 us after start clears, and after the release it takes
+about 20 us to come within 25 mV of that level (waveforms of copies of the
+datasheet's loadstep runs, 2026-12-24). The step rows are met with it, but
+no bench steps the load within 20 us of a start-up or of a release.
+
 **Seen, not mended.** No row judges it. At fast_hot, -40 C, 3.0 V vout
 peaks at the end of the VIN ramp, held there by the release boost's
 25 mV threshold, and then falls to 1.152 V (4 % low) about 15 us into the

@@ -142,7 +142,7 @@ xstartsink startpd nbias vss vss sg13_hv_nmos w=10u l=4u    $ 5 units of nbias, 
 * vref (Design notes, Start-up overshoot at -40 C and 3.0 V).
 xboostoffup boostoff startb vin vin sg13_hv_pmos w=1u l=0.4u    $ switch, holds boostoff at vin while start is high
 xboostoffsink boostoff nbias vss vss sg13_hv_nmos w=1u l=4u    $ I_B/2 discharges the cap once start clears
-xboostoffcap boostoff vss cap_cmim w=5u l=5u    $ 37 fF, about 4 us from 3.0 V to the boost switch's VT at tt
+xboostoffcap boostoff vss cap_cmim w=5u l=5u    $ 37 fF: boostoff falls in about 5 us at tt, 1.8 V, and 18 us at slow_cold, -40 C, 3.0 V
 
 * release slew boost
 * A 1:2 pair trips near 25 mV of error with fb above vref, at a low density

@@ -148,15 +148,9 @@ fixed-seed mismatch samples. With the main-pass standby, vo2 rests a VSG
 of the main pass below VIN at light load, and main_pass_idle (0.171 uA at
 most), load_step_overshoot (80.1 mV at most, 237.7 mV before the standby),
 phase_margin_mismatch (45.9 deg at least) and output_error_heavy are met.
-Four miss and stand in `signoff/pending` with their figures:
-load_step_undershoot_hot_low (390.6 to 416.0 mV over 10 samples),
-load_step_settling_hot_low (0.35 to 3.48 %, 4 of 10 samples over 1 %),
-load_step_undershoot_no_cap (466.6 to 509.8 mV) and load_regulation_mismatch
-(16.31 mV at most, 6 of 20 runs over 5 mV). Each change of the core's
-devices renumbers the extracted netlist and so redraws the samples; over
-20 samples the design as landed gives 0.28 to 3.48 % of settling (9 over
-1 %) and the design before the start-up fix at -40 C and 3.0 V gave 0.32
-to 3.00 % (7 over) on its own draw, so these spreads are the design's. The undershoot comes near
+Four miss and stand in `signoff/pending` with their figures and reasons:
+load_step_undershoot_hot_low, load_step_settling_hot_low,
+load_step_undershoot_no_cap and load_regulation_mismatch. The undershoot comes near
 1 mA, before the main pass is needed, so the standby does not lower it
 (doc/design_notes.rst, Handover to the main pass). The loop bench reads the
 margin at every 0 dB crossing with the phase wrapped, since the continuous
@@ -164,8 +158,7 @@ phase can start a turn off when the return ratio has a right-half-plane
 pole. `signoff run signoff/ldo.toml` took 54 minutes on 8 cores on
 2026-12-23; the CI time stands
 in `signoff/pending`. The figures of this paragraph come from the signoff
-run of the results table and from `signoff sim` of the loadstep bench of
-2026-12-24.
+run of the results table.
 
 The rows restart_overshoot and restart_settling hold a second start-up,
 after VIN has fallen to 0 V in 10 us and stayed off for 20 us, 100 us or

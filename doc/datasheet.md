@@ -120,6 +120,7 @@ A row without a figure reads no figure, and an open row is listed under Open ite
 | `ldo:spec:load_step_settling_hot_low` | 0.35 to 3.48 % over 10 fixed-seed mismatch samples at ss, 85 C, 1.5 V, 100 pF, 4 of 10 over 1 % (signoff run of 2026-12-24 with the start-up fix at -40 C and 3.0 V, extracted core), and 0.28 to 3.48 % over 20 samples (signoff sim, 9 of 20 over), where the design before the fix gave 0.32 to 3.00 % over 20 samples of its own draw (7 over), and without mismatch 0.84 % against 0.85 % before the fix (signoff sim of the loadstep bench, 2026-12-24); vout climbs back to its 10 mA level over about 15 us after the step; not yet traced to a device |
 | `ldo:spec:load_step_undershoot_no_cap` | 466.6, 509.8 and 498.2 mV at tt, slow_cold and fast_hot with no load capacitor (signoff run of 2026-12-24 with the start-up fix at -40 C and 3.0 V, extracted core), against 400 mV; 465.6, 510.3 and 496.6 mV before the fix (signoff sim of the loadstep bench, 2026-12-24); the first dip comes near 1 mA, while vo1 is pulled down through Cc alone, and at fast_hot the bench's deck gives one of two outcomes of the simulator (design notes, Two outcomes of the step without load capacitor at fast_hot) |
 | `ldo:spec:load_regulation_mismatch` | 0.99 to 16.31 mV over 10 fixed-seed samples each at tt and fast_hot, 6 of 20 over 5 mV (signoff run of 2026-12-24 with the start-up fix at -40 C and 3.0 V, extracted core), against 5 mV; over 100 samples at tt (signoff sim, 2026-12-24, the design before that fix) 0.93 to 15.93 mV with 33 over, so the spread is the design's; two attempts in doc/attempts (load_regulation_mismatch 1 and 2), the second kept; the fold sinks' own mismatch is the floor left |
+| `crossing_load_step_settling_fast_low` | load_step_settling at ff, bcs passives, 85 C, 1.5 V, 100 pF: 1.356 % against 1 % (signoff sim of the loadstep bench, 2026-12-24, extracted core of the design as landed), with 355.9 mV of undershoot; no row holds that crossing yet; vo1 stays near its floor for about 6 us after the edge and the sub pass carries the difference, so vout rises above its 10 mA level before it settles; not yet mended |
 | `ci_time` | signoff run signoff/ldo.toml took 54 min on 8 cores (2026-12-23), its spec check 1461 s on 2026-12-24 with the restart fix and 3988 s with the start-up fix at -40 C and 3.0 V (a 10-sample start-up sim shared the cores for its first 16 minutes), and the clean-clone CI of the restart fix 1951 s in all and of the start-up fix 4531 s (with the datasheet's plot runs on 3 of the cores), against the 30 minutes that the handover work sets for CI; the loop bench takes 186 of its 382 CPU-minutes, with three 60 us power-ups a run, and its 20 ns steps, which carry KLU through the main-pass hold latch's flip, add about a quarter to each; the restart rows add 18 runs of about 60 CPU-minutes in all (signoff sim of the restart bench at the three corners, 2026-12-24), most of it in the 1 ms off time at 20 ns steps |
 
 ### Definitions of the rows
