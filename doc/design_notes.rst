@@ -231,7 +231,7 @@ oscillating near 4 MHz; a second sink that follows the main pass replica now
 closes the boost while the main pass carries load. The follower sinks ran in
 triode at slow_cold once their cascodes carried more than about 20 nA from
 nbias, so the cascodes take their gate from a two-diode reference. A DC twin
-of the pull-up, behind a 4 Mohm and 1 pF low-pass, returns the pull-up's DC
+of the pull-up, behind a 1 Mohm and 1 pF low-pass, returns the pull-up's DC
 current to vss, so the OTA puts no DC current into vo2 and its offset does
 not move I_ON.
 
@@ -907,7 +907,9 @@ missed in 3 of 10 samples (1.86 % at most), where the design before the fix
 met it in its first 10 samples but missed in 4 of 20 (3.08 % at most), and
 load_regulation_mismatch gave 33 of 100 samples over 5 mV at tt against 30
 of 100 before the fix (``signoff sim`` of the loadstep and dcreg benches,
-2026-12-24). Both stand in signoff/pending.
+2026-12-24). Both stood in signoff/pending; load_step_settling_hot_low
+has been met since the note Slow hand-over to the main pass at ff, 85 C,
+1.5 V.
 
 **Seen, not mended.** No row judges these. At fast_hot vout rises to
 1.34 V while VIN falls from 3.0 V to 0 V in 10 us, with VIN near 1.5 V, as
@@ -974,3 +976,59 @@ no bench steps the load within 20 us of a start-up or of a release.
 peaks at the end of the VIN ramp, held there by the release boost's
 25 mV threshold, and then falls to 1.152 V (4 % low) about 15 us into the
 start-up before the loop brings it back by 30 us, as before the fix.
+
+Slow hand-over to the main pass at ff, 85 C, 1.5 V
+--------------------------------------------------
+
+**Failure.** The step from 1 uA to 10 mA into 100 pF at ff, bcs passives,
+85 C and VIN 1.5 V came within 1 % of its 10 mA level only about 12 us
+after the edge: 1.356 % at 10 us (``signoff sim`` of the loadstep bench,
+2026-12-25, extracted core), against load_step_settling's 1 %. No row held
+fast transistors at 85 C and 1.5 V; load_step_settling_fast_low now does.
+
+**Cause.** From the currents into vo2 in a copy of the schematic deck with a
+0 V source in series with each device on vo2 (1.21 % there). vo2 fell from
+0.45 to 0.35 V over about 10 us while the sub pass, with vo1 at its floor,
+carried 2.5 mA of the step; vout came back to 1.2 V only as the main pass
+took over, and vo1 then rose from its floor too late to stop vout rising
+18 mV above its level. Stage2 pulled vo2 down with 1.2 uA, but the
+feedforward OTA's linear pull-up put about 0.9 uA into vo2 for most of those
+10 us: its standing current follows the main pass replica, from nothing at
+light load to 1.7 uA at 10 mA, and its DC twin, which returns that current,
+followed it through a 4 Mohm, 1 pF low-pass, 4 us behind.
+
+**Fix.** The twin's resistor is cut to 1 Mohm, so its low-pass follows
+within about 1 us (corner near 160 kHz). The OTA still puts no DC current
+into vo2. On the schematic 2 Mohm gave 0.17 % at ff, 85 C, 1.5 V but
+0.86 % at ss, 85 C, 1.5 V, against 0.05 and 0.07 % at 1 Mohm and 1.21 and
+0.67 % at 4 Mohm (``signoff sim`` of the loadstep bench, 2026-12-25).
+
+**Figures.** ``signoff run signoff/ldo.toml`` of 2026-12-25 with the fix,
+extracted core: load_step_settling_fast_low 0.059 % with 355.9 mV of
+undershoot, as before; load_step_settling_hot_low 0.027 to 0.48 % over its
+10 fixed-seed samples at ss, 85 C, 1.5 V, where it was 0.35 to 3.48 % (4 of
+10 over 1 %), so it is met; load_step_undershoot_hot_low 389.6 to 415.3 mV
+(390.6 to 416.0 mV before, 6 of 10 over 400 mV both times);
+phase_margin_mismatch 59.8 deg at least (45.9 before); load_regulation_mismatch
+0.79 to 9.31 mV (0.99 to 16.31 mV before, 6 of 20 over 5 mV both times),
+since dcreg's plateaus hold shorter tails. Over 10 fixed-seed samples on
+the schematic (``signoff sim`` of a row copy with samples, 2026-12-25) the
+step at ff, 85 C, 1.5 V settles to 0.005 to 0.39 %.
+
+**Costs of the fix.** The main pass now takes the load sooner, which no
+row fails on but which shows in three waveforms. startup_loaded_overshoot at
+fast_hot is 2.57 % with 100 pF (0.93 % before), and 3.22 to 3.66 % over 10
+fixed-seed samples on the schematic with no load capacitor (3.50 % without
+mismatch, 1.80 % before the fix), against 5 %: at the end of the VIN ramp
+the main pass carries 8.3 mA where it carried 3.5 mA, vout rises to
+1.242 V and then dips 1.3 % below its level before it settles by about
+20 us. At ff, 85 C, 1.5 V the step now rises 32 mV above its 10 mA level
+4 us after the edge (18 mV at 9 us before) and dips 6 mV below it at 8 us,
+within 1 % from 9 us. After the release there, the faster twin stops
+holding vo2 down sooner, the main pass turns off harder, and vout dips
+39.8 mV below its level 1.5 us after the edge (22.1 mV before), within
+1 % from about 4.5 us, inside the 10 us that load_release_settling leaves;
+at the corners and crossings of the datasheet's loadstep runs of 2026-12-25
+the dip after the release is 17 to 40 mV, and no row holds it (waveforms of
+copies of the extracted loadstep deck and of those runs). load_release_overshoot reads 364.4 mV at
+fast_hot with no load capacitor, against 359 mV before.

@@ -868,8 +868,9 @@ def write_datasheet(doc, model_folder, reuse):
     lines += comparison_table(models, rows, values)
     lines += ["", "The noise figures come from the model bench's own transistor .noise run at the same corner, "
               f"from {model_origin} of {model_date}. The other figures are those of the last signoff run. The "
-              "transistor figure of the load regulation is read on 20 us plateaus of a transient, whose settling "
-              "tails reach about 1.6 mV; the model's comes from settled operating points, as do the transistor "
+              "transistor figure of the load regulation is read on 20 us plateaus of a transient, which still hold "
+              "settling tails, so it reads above the model's; the model's comes from settled operating points, as "
+              "do the transistor "
               "curves of load and line regulation in doc/sweeps.md.", ""]
     lines += [f"Every figure of the model bench at each corner, from {model_origin} of {model_date}.", ""]
     lines += model_table(models)
