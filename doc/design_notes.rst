@@ -231,7 +231,7 @@ oscillating near 4 MHz; a second sink that follows the main pass replica now
 closes the boost while the main pass carries load. The follower sinks ran in
 triode at slow_cold once their cascodes carried more than about 20 nA from
 nbias, so the cascodes take their gate from a two-diode reference. A DC twin
-of the pull-up, behind a 1 Mohm and 1 pF low-pass, returns the pull-up's DC
+of the pull-up, behind a 1.2 Mohm and 1 pF low-pass, returns the pull-up's DC
 current to vss, so the OTA puts no DC current into vo2 and its offset does
 not move I_ON.
 
@@ -981,8 +981,8 @@ Slow hand-over to the main pass at ff, 85 C, 1.5 V
 --------------------------------------------------
 
 **Failure.** The step from 1 uA to 10 mA into 100 pF at ff, bcs passives,
-85 C and VIN 1.5 V came within 1 % of its 10 mA level only about 12 us
-after the edge: 1.356 % at 10 us (``signoff sim`` of the loadstep bench,
+85 C and VIN 1.5 V came within 1 % of its 10 mA level only 10.6 us after the
+edge started: 1.356 % at 10 us (``signoff sim`` of the loadstep bench,
 2026-12-25, extracted core), against load_step_settling's 1 %. No row held
 fast transistors at 85 C and 1.5 V; load_step_settling_fast_low now does.
 
@@ -991,17 +991,21 @@ fast transistors at 85 C and 1.5 V; load_step_settling_fast_low now does.
 0.45 to 0.35 V over about 10 us while the sub pass, with vo1 at its floor,
 carried 2.5 mA of the step; vout came back to 1.2 V only as the main pass
 took over, and vo1 then rose from its floor too late to stop vout rising
-18 mV above its level. Stage2 pulled vo2 down with 1.2 uA, but the
-feedforward OTA's linear pull-up put about 0.9 uA into vo2 for most of those
-10 us: its standing current follows the main pass replica, from nothing at
-light load to 1.7 uA at 10 mA, and its DC twin, which returns that current,
-followed it through a 4 Mohm, 1 pF low-pass, 4 us behind.
+18 mV above its level. Stage2's pull-down drew 1.2 uA from vo2 against its
+own pull-up's 0.25 uA, but the feedforward OTA's linear pull-up and its twin
+netted about 0.9 uA into vo2 for most of those 10 us: its standing current
+follows the main pass replica, from nothing at light load to 1.7 uA
+at 10 mA, and its DC twin, which returns that current, followed it through a
+4.9 Mohm, 1 pF low-pass (rhigh of l 1500 um, which its comment gave as
+4 Mohm), about 5 us behind.
 
-**Fix.** The twin's resistor is cut to 1 Mohm, so its low-pass follows
-within about 1 us (corner near 160 kHz). The OTA still puts no DC current
-into vo2. On the schematic 2 Mohm gave 0.17 % at ff, 85 C, 1.5 V but
-0.86 % at ss, 85 C, 1.5 V, against 0.05 and 0.07 % at 1 Mohm and 1.21 and
-0.67 % at 4 Mohm (``signoff sim`` of the loadstep bench, 2026-12-25).
+**Fix.** The twin's resistor is cut to l 375 um, 1.2 Mohm at tt and 27 C
+(ngspice operating point of the rhigh alone, 2026-12-25), so its low-pass
+follows within about 1.2 us (corner near 130 kHz). The OTA still puts no DC
+current into vo2. On the schematic l 750 um (2.4 Mohm) gave 0.17 % at ff,
+85 C, 1.5 V but 0.86 % at ss, 85 C, 1.5 V, against 0.05 and 0.07 % at
+l 375 um and 1.21 and 0.67 % at l 1500 um (``signoff sim`` of the loadstep
+bench, 2026-12-25).
 
 **Figures.** ``signoff run signoff/ldo.toml`` of 2026-12-25 with the fix,
 extracted core: load_step_settling_fast_low 0.059 % with 355.9 mV of
@@ -1009,26 +1013,30 @@ undershoot, as before; load_step_settling_hot_low 0.027 to 0.48 % over its
 10 fixed-seed samples at ss, 85 C, 1.5 V, where it was 0.35 to 3.48 % (4 of
 10 over 1 %), so it is met; load_step_undershoot_hot_low 389.6 to 415.3 mV
 (390.6 to 416.0 mV before, 6 of 10 over 400 mV both times);
-phase_margin_mismatch 59.8 deg at least (45.9 before); load_regulation_mismatch
-0.79 to 9.31 mV (0.99 to 16.31 mV before, 6 of 20 over 5 mV both times),
-since dcreg's plateaus hold shorter tails. Over 10 fixed-seed samples on
-the schematic (``signoff sim`` of a row copy with samples, 2026-12-25) the
-step at ff, 85 C, 1.5 V settles to 0.005 to 0.39 %.
+phase_margin_mismatch 59.8 deg at least (45.9 before);
+load_regulation_mismatch 0.79 to 9.31 mV (0.99 to 16.31 mV before, 6 of 20
+over 5 mV both times), a change not traced to a device. Over 10 fixed-seed
+samples on the schematic (``signoff sim`` with a configuration made for the
+run and not kept, 2026-12-25) the step at ff, 85 C, 1.5 V settles to 0.005
+to 0.39 %.
 
-**Costs of the fix.** The main pass now takes the load sooner, which no
-row fails on but which shows in three waveforms. startup_loaded_overshoot at
-fast_hot is 2.57 % with 100 pF (0.93 % before), and 3.22 to 3.66 % over 10
-fixed-seed samples on the schematic with no load capacitor (3.50 % without
-mismatch, 1.80 % before the fix), against 5 %: at the end of the VIN ramp
-the main pass carries 8.3 mA where it carried 3.5 mA, vout rises to
-1.242 V and then dips 1.3 % below its level before it settles by about
-20 us. At ff, 85 C, 1.5 V the step now rises 32 mV above its 10 mA level
-4 us after the edge (18 mV at 9 us before) and dips 6 mV below it at 8 us,
-within 1 % from 9 us. After the release there, the faster twin stops
-holding vo2 down sooner, the main pass turns off harder, and vout dips
-39.8 mV below its level 1.5 us after the edge (22.1 mV before), within
-1 % from about 4.5 us, inside the 10 us that load_release_settling leaves;
-at the corners and crossings of the datasheet's loadstep runs of 2026-12-25
-the dip after the release is 17 to 40 mV, and no row holds it (waveforms of
-copies of the extracted loadstep deck and of those runs). load_release_overshoot reads 364.4 mV at
-fast_hot with no load capacitor, against 359 mV before.
+**Costs of the fix.** The main pass now takes the load sooner, which no row
+fails on but which shows in three waveforms. startup_loaded_overshoot is
+2.57 % at most (fast_hot, 100 pF), against 0.93 % at most before, and 3.22
+to 3.66 % over 10 fixed-seed samples on the schematic with no load capacitor
+(3.50 % without mismatch, 1.80 % before the fix), against 5 %: in the
+schematic waveform, at the end of the VIN ramp the main pass carries 8.3 mA
+where it carried 3.5 mA, vout rises to 1.242 V and then dips 1.3 % below its
+level before it settles by about 20 us. At ff, 85 C, 1.5 V the step now
+rises 32 mV above its 10 mA level 4 us after the edge (18 mV at 9 us before)
+and dips 6 mV below it at 8 us, within 1 % from about 5.7 us (10.6 us
+before). After the release there vout dips 39.8 mV below its level 2.5 us
+after the edge starts (22.1 mV at 2.6 us before) and is within 1 % from
+4.9 us (4.1 us before), inside the 10 us that load_release_settling leaves;
+the currents of that release were not measured, and the likely reading is
+that the faster twin stops holding vo2 down sooner, so the main pass turns
+off harder. At the corners and crossings of the datasheet's loadstep runs of
+2026-12-25 the dip after the release is 17 to 40 mV, and no row holds it
+(waveforms of copies of the extracted loadstep deck and of those runs).
+load_release_overshoot reads 364.4 mV at most (fast_hot, no load capacitor),
+against 359 mV at most before.

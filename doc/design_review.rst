@@ -250,7 +250,7 @@ latch added, unless the cell says otherwise.
      - ldo_ffota rebuilt: the pull-down half biased from a 1/4000 replica of
        the sub pass, the pull-up half from a 1/5800 replica of the main
        pass, each clamped by a limit from I_B; a DC twin of the pull-up
-       behind 1 Mohm and 1 pF returns its DC current, so no DC current
+       behind 1.2 Mohm and 1 pF returns its DC current, so no DC current
        enters vo2. Block bench at 10 mA, before the last change to stage1
        and Cc: gmf 16.1 / 9.98 / 25.5 uS and z1 400 / 749 / 239 kHz at
        tt / slow_cold / fast_hot, idle 0.22 / 0.095 / 0.43 uA.
@@ -572,7 +572,7 @@ replica).
      - rows startup_overshoot_cold_high, startup_settling_cold_high, met
    * - 20
      - Step at ff, 85 C, 1.5 V: the OTA pull-up's DC twin lagged its
-       standing current by 4 us, holding vo2 up: 1.36 % settling.
+       standing current by 5 us, holding vo2 up: 1.36 % settling.
      - breaks load_step_settling
-     - Twin's low-pass cut from 4 to 1 Mohm.
+     - Twin's resistor cut from 4.9 to 1.2 Mohm.
      - row load_step_settling_fast_low, met

@@ -86,7 +86,7 @@ xupfeed feed vo2 vin vin sg13_hv_pmos w=20u l=0.4u ng=4                   $ two 
 xupout vo2 up feed vin sg13_hv_pmos w=10u l=4u ng=2                       $ 1:1, 40 um2 against its twin
 
 * DC twin of the pull-up
-* The twin sees the gate of xupout through a 1 Mohm, 1 pF low-pass and
+* The twin sees the gate of xupout through a 1.2 Mohm, 1 pF low-pass and
 * returns the same current into vss, so the net current into vo2 has no DC
 * part and the offsets of stage1 and of this OTA cost nothing. The pull-up's
 * standing current follows the main pass replica, from nothing at light load
@@ -94,7 +94,7 @@ xupout vo2 up feed vin sg13_hv_pmos w=10u l=4u ng=2                       $ 1:1,
 * microseconds of a load step: until it does, the pull-up's excess holds vo2
 * up against stage2's pull-down (Design notes, Slow hand-over to the main
 * pass at ff, 85 C, 1.5 V).
-xupfilter up upfilter vss rhigh w=0.5u l=375u                            $ 1 Mohm, 1 us with xupcap, corner near 160 kHz
+xupfilter up upfilter vss rhigh w=0.5u l=375u                            $ 1.2 Mohm at tt, 1.2 us with xupcap, corner near 130 kHz
 xupcap upfilter vin cap_cmim w=26u l=26u                                 $ 1 pF to vin, as the twin's source
 xuptwin upreturn upfilter feed vin sg13_hv_pmos w=10u l=4u ng=2           $ matched to xupout
 xupreturn upreturn upreturn vss vss sg13_hv_nmos w=10u l=8u ng=2         $ DC only, 80 um2 for matching

@@ -108,7 +108,7 @@ The table holds the figures of `signoff run signoff/ldo.toml` of 2026-12-25.
 <!-- end of results -->
 
 The drawn core alone (`signoff run signoff/ldo_core.toml` of 2026-12-25, on
-the layout with the 1 Mohm DC twin of the feedforward pull-up): DRC clean, LVS matched, capacitance
+the layout with the 1.2 Mohm DC twin of the feedforward pull-up): DRC clean, LVS matched, capacitance
 extracted; core_quiescent_current 0.97 uA at tt (at most 1.1 uA, the
 architecture's 0.4 + 0.4 + 0.3 uA), and as a stretch row 0.55 and 1.82 uA at
 slow_cold and fast_hot (at most 1.5 uA). Its area is 49622 um2 (189.9 um by
