@@ -269,7 +269,14 @@ and spaced (QUIET in layout/ldo_core.py): -1.4 to -2.1 deg.
 its gate contact's Via1 and its strip's Via1 0.20 um apart on one lane, under
 the 0.22 um of V1.b; such diodes are drawn at L 0.5 um. Runs of PMOS more
 than 20 um from an n-tap failed LU.a in the new feedforward rows; taps now
-stand between the groups.
+stand between the groups. Every part of N+Activ outside NWell lies within
+20 um of a substrate tie, as LU.b of the kit's latch-up rules asks of any
+portion: taps stand on both sides of the middle sink in each sink row of
+stage1 and in the middle of stage2's mirror, and the taps of discharge_n
+span their row to reach stage2's 46 um long standby sink above it. The
+kit's KLayout deck flags only an N+Activ shape with no part in reach, so
+``make layout`` checks each part and stops when one lies farther; in the
+layout as drawn the farthest part lies 18 to 19 um from a tie.
 
 **I_ON read before it settled.** The ion bench first read the sub pass
 share at 50 to 60 us: 528 uA at slow_cold, still falling by about 70 uA
@@ -1040,3 +1047,31 @@ off harder. At the corners and crossings of the datasheet's loadstep runs of
 (waveforms of copies of the extracted loadstep deck and of those runs).
 load_release_overshoot reads 364.4 mV at most (fast_hot, no load capacitor),
 against 359 mV at most before.
+
+Limit cycle after the full-load step in one sample at fast_hot
+--------------------------------------------------------------
+
+**Finding.** In the signoff run of 2026-12-26 (extracted core), mismatch
+sample 1 at fast_hot (ff, bcs passives, 85 C, 3.0 V, 100 pF) of the
+quiescent bench regulates at no load (1.196 V, 4 uV of ripple) but, after
+the bench's load step from 0 to 10 mA in 1 us, never settles: vout swings
+between 0 and 1.88 V at 5.1 MHz to the end of the run, 59 us later, with vo1
+between 1.03 and 1.49 V, vo2 between 2.08 and 2.44 V and the main pass
+between 0.5 and 5.4 mA. The bench refuses its figures, so main_pass_idle
+has no value there and stands in ``signoff/pending``. Copies of the deck
+run by hand did the same with steps of at most 5 ns and with vo1, cc and
+vo2 saved as well. The same sample's phase margin at 10 mA is 104 deg (loop
+bench, same run), and dcreg's staircase to 10 mA, with 2 us edges from
+5 mA, holds it, so the loop is small-signal stable there and the cycle is a
+large-signal one. The other 9 samples at fast_hot and the 10 at ss, 85 C,
+3.0 V settle.
+
+**Which die.** The run's seed is fixed, but each change of the core's
+layout renumbers the extracted netlist and so deals the mismatch draws to
+other devices. The copy with the extracted core of the day before, and the
+copy with the new core's devices put back in that core's order, gave no
+cycle (under 3 uV of ripple in both windows); the layout's parasitics alone do
+not make it.
+
+**Status.** Not traced; no fix is made here. How often a die cycles is not
+known from 10 samples.

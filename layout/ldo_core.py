@@ -1,4 +1,5 @@
 # LDO control core layout
+import math
 import os
 import re
 import sys
@@ -37,6 +38,9 @@ PROBED = ["vo1", "cc", "release"]
 # segments of at most RES_SEGMENT, joined end to end, and LVS merges them
 # back into the netlist's one device. Its ends drop to the channel below, or
 # the last one to the channel above when the count of segments is odd.
+# A row's taps are as tall as its tallest device when that is over TAP_REACH,
+# or when the row sets tall_taps, and short otherwise. Every part of N+Activ
+# lies within TIE_REACH of a substrate tie, or the script stops.
 
 # Rows of the feedforward OTA
 FFOTA = [
@@ -128,8 +132,9 @@ STAGE2 = [
          elements=["xrampcap"],
          below=["ramp", "vss"],
          above=[]),
+    # a tap in the middle keeps every part of the mirror within TIE_REACH of a tie
     dict(name="stage2_mirror",
-         elements=["tap:vss", "xm13a:flip", "xm13b", "xm14:flip", "xm13c", "tap:vss"],
+         elements=["tap:vss", "xm13a:flip", "xm13b", "tap:vss", "xm14:flip", "xm13c", "tap:vss"],
          below=["vss", "down", "vo2"],
          above=["down"]),
     dict(name="stage2_n",
@@ -146,12 +151,13 @@ STAGE1 = [
                    "xrfbdiode", "xrfbmirror", "xrdiode", "xrpull", "tap:vss"],
          below=["vss", "repd", "nbias", "rfb"],
          above=["reptail", "bsense", "hold", "release", "rpull"]),
+    # taps on both sides of the middle sink of each row keep the 16 um long sinks within TIE_REACH
     dict(name="stage1_sinks_a",
-         elements=["tap:vss", "xboost", "xsinkf1", "xsinkr1", "xsinkf2", "xrboost", "tap:vss", "xcasnf", "tap:vss"],
+         elements=["tap:vss", "xboost", "xsinkf1", "tap:vss", "xsinkr1", "tap:vss", "xsinkf2", "xrboost", "tap:vss", "xcasnf", "tap:vss"],
          below=["vss", "nbias", "bsense", "release"],
          above=["cc", "foldf", "ncascode", "mirror"]),
     dict(name="stage1_sinks_b",
-         elements=["tap:vss", "xcasnr", "tap:vss", "xsinkr2", "xsinkf3", "xsinkr3", "tap:vss", "xrepf1", "xrepr1", "xrepr2", "xrepf2", "tap:vss"],
+         elements=["tap:vss", "xcasnr", "tap:vss", "xsinkr2", "tap:vss", "xsinkf3", "tap:vss", "xsinkr3", "tap:vss", "xrepf1", "xrepr1", "xrepr2", "xrepf2", "tap:vss"],
          below=["vss", "nbias", "repd"],
          above=["cc", "foldf", "ncascode", "vo1"]),
     dict(name="stage1_pair_a",
@@ -223,11 +229,13 @@ PASS = [
 
 # Rows of the release discharge
 DISCHARGE = [
+    # tall taps reach xstage2/xstandbysink, 46 um long, in the row above (LU.b)
     dict(name="discharge_n",
          elements=["tap:vss", "xsenseref", "xbleedoff", "xbleeddiode", "xbleedsink", "xvo1clamp", "tap:vss",
                    "xrelease1", "xstrongdiode", "xstrongsink", "tap:vss", "xkickdiode", "xclamp", "tap:vss"],
          below=["vss", "nbias", "release", "strong", "kref"],
-         above=["sense", "bleed", "vout", "vo1", "fast", "kick"]),
+         above=["sense", "bleed", "vout", "vo1", "fast", "kick"],
+         tall_taps=True),
     dict(name="discharge_p",
          elements=["tap:vin", "xsense", "xdeficit", "xgain", "xfastdiode", "xfastgain", "xkickref", "tap:vin"],
          below=["vin", "vo1", "sense", "fast", "pbias"],
@@ -298,7 +306,7 @@ L = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
     "Via1": (19, 0), "Metal2": (10, 0), "Metal2.text": (10, 25), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0), "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
+    "ThickGateOx": (44, 0), "nSD.block": (7, 21), "PWell.block": (46, 21),
 }
 
 # Rules and pitches (um)
@@ -306,6 +314,7 @@ GAP = 0.5            # between devices of one well
 TAP_GAP = 1.0        # round a tap, for nBuLay and pSD spacing
 WELL_GAP = 3.1       # NWell of another net, 1.8 um of PWell between
 TAP_REACH = 16.0     # taps span rows of taller devices, for LU.a
+TIE_REACH = 20.0     # LU.b: every part of N+Activ in the substrate this near a substrate tie
 CAP_GAP = 2.0
 LANE = 0.3
 LANE_SPACE = 0.3
@@ -714,7 +723,8 @@ def build_rows(devices, mappings):
             tallest = max(part.height for part in elements)
             for part in elements:
                 if isinstance(part, Tap):
-                    part.set_kind(tap, tallest if tallest > TAP_REACH else 0.78)
+                    tall = tallest > TAP_REACH or spec.get("tall_taps", False)
+                    part.set_kind(tap, tallest if tall else 0.78)
             below = [global_net(block, net, mappings) for net in spec["below"]]
             above = [global_net(block, net, mappings) for net in spec["above"]]
             if spec["name"] in rows:
@@ -994,6 +1004,29 @@ def choose_column(metal3, preferred, span, extent, width, space):
     return None
 
 
+def far_from_ties(cell, reach=TIE_REACH):
+    """Boxes (x0, y0, x1, y1) in um of the parts of N+Activ outside NWell that lie farther than
+    reach from every substrate tie (pSD Activ outside NWell). The kit's latch-up rule LU.b holds
+    any portion of N+Activ to this reach, so a long device whose ends are near ties but whose
+    middle is not breaks it; the kit's deck flags only a shape with no part in reach. The reach
+    is a 128-sided polygon inside the circle, so it reaches no farther than the rule, to the nanometre."""
+    layout = cell.layout()
+
+    def layer(name):
+        return db.Region(cell.begin_shapes_rec(layout.layer(*L[name])))
+
+    activ, psd = layer("Activ"), layer("pSD")
+    substrate = db.Region(cell.bbox()) - layer("NWell") - layer("PWell.block")
+    ties = (activ & psd) & substrate
+    nactiv = (activ - psd - layer("nSD.block")) & substrate
+    radius = reach / layout.dbu
+    disc = db.Polygon([db.Point(round(radius * math.cos(2 * math.pi * k / 128)),
+                                round(radius * math.sin(2 * math.pi * k / 128))) for k in range(128)])
+    far = (nactiv - ties.minkowski_sum(disc)).merged()
+    return [(b.left * layout.dbu, b.bottom * layout.dbu, b.right * layout.dbu, b.top * layout.dbu)
+            for b in (polygon.bbox() for polygon in far.each())]
+
+
 def check(pin_nodes, joins):
     """Stop when a net's pins are not joined by lanes, risers and strips."""
     broken = []
@@ -1010,6 +1043,11 @@ def main():
     layout, rows = draw(devices, mappings)
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))
+    far = far_from_ties(layout.top_cell())
+    if far:
+        raise SystemExit(f"wrote {OUTPUT.relative_to(ROOT)}, but {len(far)} parts of N+Activ lie farther than "
+                         f"{TIE_REACH:g} um from a substrate tie (LU.b), at "
+                         + ", ".join(f"({(x0 + x1) / 2:.2f}, {(y0 + y1) / 2:.2f})" for x0, y0, x1, y1 in far))
     box_um = layout.top_cell().dbbox()
     print(f"wrote {OUTPUT.relative_to(ROOT)}: {len(devices)} devices in {len(rows)} rows, "
           f"{box_um.width():.1f} um by {box_um.height():.1f} um")

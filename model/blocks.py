@@ -15,8 +15,9 @@ LOAD_CAPACITANCE = "100p"
 # needs some 300 us, because leakage-fed nodes of the release detector and
 # its sink still move vout by about 0.2 mV at 60 us. Small-signal runs and
 # the mismatch draw, which read no level finer than that, take 60 us. Steps
-# of 200 ns stopped the power-up at 10 mA at fast_hot.
-SETTLED = "optran 0 0 0 100n 300u 10u"
+# of 200 ns stopped the power-up at 10 mA at fast_hot, and steps of 100 ns
+# the one at VIN 3.0 V at tt, with "timestep too small" at vin.
+SETTLED = "optran 0 0 0 50n 300u 10u"
 QUICK = "optran 0 0 0 50n 60u 10u"
 
 # Blocks of ldo_core, by the prefix that the extraction keeps on their inner nets
