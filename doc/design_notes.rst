@@ -1060,11 +1060,14 @@ between 1.03 and 1.49 V, vo2 between 2.08 and 2.44 V and the main pass
 between 0.5 and 5.4 mA. The bench refuses its figures, so main_pass_idle
 has no value there and stands in ``signoff/pending``. Copies of the deck
 run by hand did the same with steps of at most 5 ns and with vo1, cc and
-vo2 saved as well. The same sample's phase margin at 10 mA is 104 deg (loop
-bench, same run), and dcreg's staircase to 10 mA, with 2 us edges from
-5 mA, holds it, so the loop is small-signal stable there and the cycle is a
-large-signal one. The other 9 samples at fast_hot and the 10 at ss, 85 C,
-3.0 V settle.
+vo2 saved as well. In the same run the loop bench's sample 1 at fast_hot
+gives 104 deg of phase margin at 10 mA, and dcreg's sample 1 there, whose
+staircase reaches 10 mA with 2 us edges from 5 mA, gives a figure; both
+decks hold the same four cells in the same order with the same seed, but
+whether they draw the same die as the quiescent deck was not checked, so
+whether the cycle is a large-signal one is not settled. The other 9
+samples at fast_hot and the 10 at ss, 85 C, 3.0 V stay within the bench's
+guard (24 mV of the target level, 5 mV of ripple) in both windows.
 
 **Which die.** The run's seed is fixed, but each change of the core's
 layout renumbers the extracted netlist and so deals the mismatch draws to
