@@ -469,7 +469,7 @@ of 1081 uA (the bench's limit of its settling share) against at most
 **Cause.** A rerun of that sample's deck with the drain current of every
 device on vo2 written, averaged from 80 to 90 us: the eight pull-up units of
 stage2 gave 130 nA, the feedforward OTA's pull-up and its DC twin netted
-10 nA, and the OTA's pull-up boost (lift, 36 times the excess of its cross
+10 nA, and the OTA's pull-up boost (lift, then 36 times the excess of its cross
 device) gave 332 nA, all against 473 nA of stage2's pull-down. The boost
 idled on in regulation: its cross device, which should carry 1/2.5 of its
 sink, carried about 9 nA more than the sink, and the 332 nA of DC into vo2
@@ -1048,33 +1048,53 @@ off harder. At the corners and crossings of the datasheet's loadstep runs of
 load_release_overshoot reads 364.4 mV at most (fast_hot, no load capacitor),
 against 359 mV at most before.
 
-Limit cycle after the full-load step in one sample at fast_hot
---------------------------------------------------------------
+Limit cycle of the two boosts after a step from no load
+-------------------------------------------------------
 
-**Finding.** In the signoff run of 2026-12-26 (extracted core), mismatch
-sample 1 at fast_hot (ff, bcs passives, 85 C, 3.0 V, 100 pF) of the
-quiescent bench regulates at no load (1.196 V, 4 uV of ripple) but, after
-the bench's load step from 0 to 10 mA in 1 us, never settles: vout swings
-between 0 and 1.88 V at 5.1 MHz to the end of the run, 59 us later, with vo1
-between 1.03 and 1.49 V, vo2 between 2.08 and 2.44 V and the main pass
-between 0.5 and 5.4 mA. The bench refuses its figures, so main_pass_idle
-has no value there and stands in ``signoff/pending``. Copies of the deck
-run by hand did the same with steps of at most 5 ns and with vo1, cc and
-vo2 saved as well. In the same run the loop bench's sample 1 at fast_hot
-gives 104 deg of phase margin at 10 mA, and dcreg's sample 1 there, whose
-staircase reaches 10 mA with 2 us edges from 5 mA, gives a figure; both
-decks hold the same four cells in the same order with the same seed, but
-whether they draw the same die as the quiescent deck was not checked, so
-whether the cycle is a large-signal one is not settled. The other 9
-samples at fast_hot and the 10 at ss, 85 C, 3.0 V stay within the bench's
-guard (24 mV of the target level, 5 mV of ripple) in both windows.
+**Failure.** In the signoff run of 2026-12-26 with the substrate ties of
+LU.b, mismatch sample 1 of the quiescent bench at fast_hot (ff, bcs
+passives, 85 C, 3.0 V, 100 pF) regulated at no load but, after the step
+from 0 to 10 mA in 1 us, swung between 0 and 1.9 V at 5.1 MHz to the end of
+the run, so the bench gave no figures (rerun here with samples 1 and 2).
+In the 30 samples of the run that filed the fault it was the only one, and
+that run found the die settling after a step from 1 uA, where the loadstep
+bench starts; only the quiescent bench steps from no load over mismatch.
 
-**Which die.** The run's seed is fixed, but each change of the core's
-layout renumbers the extracted netlist and so deals the mismatch draws to
-other devices. The copy with the extracted core of the day before, and the
-copy with the new core's devices put back in that core's order, gave no
-cycle (under 3 uV of ripple in both windows); the layout's parasitics alone do
-not make it.
+**Cause.** Copies of that sample's deck with the step at 60 us, in which the
+gates of chosen devices were tied to their off rail so that each device kept
+its draw. In each period fb rose about 300 mV above vref, and some 80 ns
+later the OTA's pull-up boost (lift, then 36 times its excess) cut the main
+pass from about 3 to 0.5 mA. vout fell to 0 V, the pull-down boost (20 times)
+and Cc pulled vo2 and vo1 down, the two passes delivered about 15 mA, and
+vout rose back to 1.85 V. vo1 stayed between 1.0 and 1.5 V through the
+cycle, so the sub pass carried 5 to 10 mA and stage2 never handed the load
+to the main pass. With the lift's output tied off, or the
+pull-down boost's, the deck settled within about 3 us; so it did with the
+lift at 27 or 18 times and with the pull-down boost at 15 or 10 times.
 
-**Status.** Not traced; no fix is made here. How often a die cycles is not
-known from 10 samples.
+**Fix.** The lift's output device is halved, to 18 times the excess, near
+the 20 times of the pull-down boost. The failing die's deck, with half of
+the lift's fingers tied off, then gives 3 uV of ripple on the 10 mA plateau
+and 0.146 uA of main pass idle. A sink that closed the lift while a replica
+of the sub pass carried more than about 1.3 mA settled that die too, but
+after four more rings of the two boosts, because the lift fires while the
+sub pass current is briefly low; it was not kept. In ``signoff sim`` of
+the loadstep bench on the schematic at tt, slow_cold and fast_hot the rows
+moved by under 5 mV (release overshoot 361.8 against 362.4 mV at fast_hot
+without a load capacitor), and load_release_settling reads 0.24 % at most
+(0.11 % before). On the draws of the core before the change, the halved
+boost moves each sample of load_step_undershoot_hot_low by at most 0.4 mV
+(415.0 to 415.2 mV at worst) and of load_regulation_mismatch by under
+0.01 mV (copies of those signoff decks).
+
+**Status.** Held by the row no_load_step_ripple_mismatch. In the signoff run
+of 2026-12-26 with the halved boost, a new draw since the relaid core
+renumbers the extracted netlist, every one of the 30 samples at fast_hot
+settles, with 0.6 to 65 uV of ripple against 5 mV, and main_pass_idle is
+0.061 to 0.167 uA over its 20 runs. The 65 uV of sample 11 (5 uV at most in
+the others) is the tail of a ring of the hand-over near 110 kHz, the sub and
+main pass currents swinging against each other through stage2, which
+decays over about 40 us: vout moves by 4.8 mV peak to peak from 11 to 21 us
+after the edge and 2.4 mV from 21 to 40 us (waveform of a copy of that
+sample's deck). load_step_settling, 1 % from 10 us after the edge, holds
+it; no row judges the ring itself.

@@ -576,3 +576,10 @@ replica).
      - breaks load_step_settling
      - Twin's resistor cut from 4.9 to 1.2 Mohm.
      - row load_step_settling_fast_low, met
+   * - 21
+     - Step from no load to 10 mA, fast_hot: the OTA's pull-up (36 times)
+       and pull-down boosts drove vo2 in turn, a 5 MHz cycle in 1 of 30
+       samples.
+     - breaks no_load_step_ripple_mismatch
+     - Pull-up boost cut to 18 times.
+     - row no_load_step_ripple_mismatch, met

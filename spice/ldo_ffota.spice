@@ -114,7 +114,11 @@ xrisediode rise rise vss vss sg13_hv_nmos w=1u l=1u
 xrisemirror lift rise vss vss sg13_hv_nmos w=2u l=1u                     $ x2
 xliftdiode lift lift vin vin sg13_hv_pmos w=2u l=0.5u
 * The boost idles off in regulation, so it draws from vin and keeps its
-* full strength on a release.
-xliftout vo2 lift vin vin sg13_hv_pmos w=36u l=0.5u ng=8                 $ x18, 36 times the excess in all
+* full strength on a release. Its gain, 18 times the excess, is near the 20
+* times of the pull-down boost, so that neither boost's kick outruns the
+* other's; with twice the gain the two boosts could drive vo2 in turn, a
+* rail-to-rail cycle of vout after a step from no load (Design notes, Limit
+* cycle of the two boosts after a step from no load).
+xliftout vo2 lift vin vin sg13_hv_pmos w=18u l=0.5u ng=4                 $ x9, 18 times the excess in all
 
 .ends

@@ -60,51 +60,52 @@ The table holds the figures of `signoff run signoff/ldo.toml` of 2026-12-26.
 | Row | Limit | tt | slow_cold | fast_hot | Status |
 |---|---|---|---|---|---|
 | quiescent_current (uA) | at most 3.5 | 1.5 |  |  | met |
-| ground_current (uA) | at most 20 | 9.81 | 8.45 | 14.7 | stretch, met |
-| phase_margin (deg; 1 uA, 100 uA, 10 mA; CL 0, 100 pF) | at least 45 | 86.9 | 70 | 72.9 | met |
+| ground_current (uA) | at most 20 | 9.81 | 8.44 | 14.7 | stretch, met |
+| phase_margin (deg; 1 uA, 100 uA, 10 mA; CL 0, 100 pF) | at least 45 | 86.8 | 69.8 | 72.8 | met |
 | load_step_undershoot (mV) | at most 400 | 352 | 350 | 349 | met |
-| load_step_settling (%) | at most 1 | 0.00468 | 0.0452 | 0.0345 | met |
+| load_step_settling (%) | at most 1 | 0.0142 | 0.0102 | 0.0187 | met |
 | load_step_undershoot_stretch (mV) | at most 200 | 352 | 350 | 349 | stretch, missed |
-| load_regulation (mV) | at most 5 | 1.05 | 2.09 | 0.943 | met |
-| output_voltage_typical (%) | at most 1 | 0.0508 |  |  | met |
-| output_voltage (%) | at most 2 | 0.0508 | 0.123 | 0.107 | met |
-| psr (dB; VIN 1.8 V, 3.0 V; CL 0, 100 pF) | at least 30 | 46.4 | 50.3 | 46.8 | met |
-| output_error (%; 30 samples) | within 2 | -1.73 to 1.63 |  |  | met |
-| startup_settling (%; CL 0, 100 pF) | at most 2 | 0.0294 | 0.153 | 0.000498 | met |
-| startup_overshoot (%; CL 0, 100 pF) | at most 5 | 0.00125 | 0.122 | 3.04 | met |
+| load_regulation (mV) | at most 5 | 1.16 | 2.05 | 0.93 | met |
+| output_voltage_typical (%) | at most 1 | 0.0612 |  |  | met |
+| output_voltage (%) | at most 2 | 0.0612 | 0.121 | 0.105 | met |
+| psr (dB; VIN 1.8 V, 3.0 V; CL 0, 100 pF) | at least 30 | 46.3 | 50.3 | 46.8 | met |
+| output_error (%; 30 samples) | within 2 | -1.13 to 1.14 |  |  | met |
+| startup_settling (%; CL 0, 100 pF) | at most 2 | 0.028 | 0.156 | 0.00052 | met |
+| startup_overshoot (%; CL 0, 100 pF) | at most 5 | 0.00125 | 0.123 | 3.07 | met |
 | bias_startup (nA) | at least 10 | 40.5 | 21 | 78.9 | met |
-| noise_model (dB) | at most 3 | 0.00019 | 0.000477 | 0.000104 | met |
-| load_step_overshoot (mV; CL 0, 100 pF) | at most 200 | 82 | 71.3 | 85.1 | met |
-| load_release_overshoot (mV; CL 0, 100 pF) | at most 400 | 314 | 271 | 364 | met |
-| load_release_settling (%; CL 0, 100 pF) | at most 1 | 0.306 | 0.173 | 0.125 | met |
-| startup_loaded_settling (%; RL 120 ohm; CL 0, 100 pF) | at most 2 | 0.00276 | 0.0013 | 0.000163 | met |
-| startup_loaded_overshoot (%; RL 120 ohm; CL 0, 100 pF) | at most 5 | 0.544 | 0.479 | 2.56 | met |
-| restart_overshoot (%; toff 2e-05, toff 0.0001, toff 0.001; CL 0, 100 pF) | at most 5 | 0.00133 | 0.721 | 3.17 | met |
-| restart_settling (%; toff 2e-05, toff 0.0001, toff 0.001; CL 0, 100 pF) | at most 2 | 0.0305 | 0.147 | 0.000525 | met |
-| threshold_current (uA) | 200 to 1000 | 446 | 353 | 586 | met |
-| threshold_current_mismatch (uA; 30 samples) | 200 to 1000 | 369 to 549 | 290 to 438 | 457 to 693 | met |
-| startup_settling_2ma_mismatch (%; 30 samples) | at most 2 | 0.0163 | 0.0839 | 0.00102 | met |
-| phase_margin_transition (deg; 200 uA, 500 uA, 1 mA, 3 mA; CL 0, 100 pF) | at least 45 | 90.3 | 91 | 89.7 | met |
-| cold_high_ripple (mV; -40 C; VIN 3.0 V) | at most 1 |  | 0.664 | 0.0415 | met |
+| noise_model (dB) | at most 3 | 0.000238 | 0.00187 | 0.000104 | met |
+| load_step_overshoot (mV; CL 0, 100 pF) | at most 200 | 82.9 | 70.3 | 85.8 | met |
+| load_release_overshoot (mV; CL 0, 100 pF) | at most 400 | 312 | 246 | 363 | met |
+| load_release_settling (%; CL 0, 100 pF) | at most 1 | 0.289 | 0.277 | 0.192 | met |
+| startup_loaded_settling (%; RL 120 ohm; CL 0, 100 pF) | at most 2 | 0.00282 | 0.00143 | 0.000244 | met |
+| startup_loaded_overshoot (%; RL 120 ohm; CL 0, 100 pF) | at most 5 | 0.541 | 0.432 | 2.75 | met |
+| restart_overshoot (%; toff 2e-05, toff 0.0001, toff 0.001; CL 0, 100 pF) | at most 5 | 0.00125 | 0.812 | 3.2 | met |
+| restart_settling (%; toff 2e-05, toff 0.0001, toff 0.001; CL 0, 100 pF) | at most 2 | 0.0304 | 0.148 | 0.000614 | met |
+| threshold_current (uA) | 200 to 1000 | 445 | 355 | 584 | met |
+| threshold_current_mismatch (uA; 30 samples) | 200 to 1000 | 296 to 519 | 244 to 426 | 381 to 657 | met |
+| startup_settling_2ma_mismatch (%; 30 samples) | at most 2 | 0.019 | 0.0952 | 0.00178 | met |
+| phase_margin_transition (deg; 200 uA, 500 uA, 1 mA, 3 mA; CL 0, 100 pF) | at least 45 | 90.4 | 91 | 89.7 | met |
+| cold_high_ripple (mV; -40 C; VIN 3.0 V) | at most 1 |  | 0.487 | 0.0413 | met |
 | load_step_undershoot_hot_low (mV; 85 C; 10 samples) | at most 400 |  | 415 |  | missed, open |
-| load_step_settling_hot_low (%; 85 C; 10 samples) | at most 1 |  | 0.825 |  | met |
-| load_step_settling_fast_low (%; VIN 1.5 V) | at most 1 |  |  | 0.0546 | met |
+| load_step_settling_hot_low (%; 85 C; 10 samples) | at most 1 |  | 0.423 |  | met |
+| load_step_settling_fast_low (%; VIN 1.5 V) | at most 1 |  |  | 0.0417 | met |
 | load_step_undershoot_cold_high (mV; -40 C; VIN 3.0 V; CL 100 pF) | at most 400 |  | 336 | 306 | met |
-| load_step_overshoot_cold_high (mV; -40 C; VIN 3.0 V; CL 0, 100 pF) | at most 200 |  | 160 | 127 | met |
-| load_release_overshoot_cold_high (mV; -40 C; VIN 3.0 V; CL 0, 100 pF) | at most 400 |  | 277 | 255 | met |
-| load_release_settling_cold_high (%; -40 C; VIN 3.0 V; CL 0, 100 pF) | at most 1 |  | 0.225 | 0.201 | met |
-| startup_loaded_overshoot_cold_high (%; -40 C; VIN 3.0 V; RL 120 ohm; CL 0, 100 pF) | at most 5 |  | 0.372 | 1.44 | met |
-| startup_overshoot_cold_high (%; -40 C; VIN 3.0 V; CL 0, 100 pF) | at most 5 |  | 0.254 | 3.49 | met |
-| startup_settling_cold_high (%; -40 C; VIN 3.0 V; CL 0, 100 pF) | at most 2 |  | 0.266 | 0.0102 | met |
-| main_pass_idle (uA; 85 C; VIN 3.0 V; 10 samples) | at most 0.3 |  | no figure | no figure | no figure, open |
-| load_regulation_mismatch (mV; 10 samples) | at most 5 | 10.4 |  | 8.19 | missed, open |
-| output_error_heavy (%; 10 mA; 30 samples) | within 2 | -1.61 to 1.58 |  |  | met |
-| load_step_undershoot_no_cap (mV; CL 0) | at most 400 | 468 | 513 | 500 | missed, open |
-| phase_margin_mismatch (deg; 10 mA; CL 0, 100 pF; 10 samples) | at least 45 |  | 53.8 | 88.8 | met |
-| model_output_error (%) | at most 2 | 1.59 |  |  | met |
-| model_output_voltage (%) | at most 2 | 0.026 | 0.0564 | 0.102 | met |
-| model_load_regulation (mV) | at most 5 | 0.0304 | 0.0447 | 0.872 | met |
-| model_line_regulation (mV) | at most 5 | 0.0054 | 0.00688 | 0.394 | met |
+| load_step_overshoot_cold_high (mV; -40 C; VIN 3.0 V; CL 0, 100 pF) | at most 200 |  | 159 | 125 | met |
+| load_release_overshoot_cold_high (mV; -40 C; VIN 3.0 V; CL 0, 100 pF) | at most 400 |  | 272 | 254 | met |
+| load_release_settling_cold_high (%; -40 C; VIN 3.0 V; CL 0, 100 pF) | at most 1 |  | 0.163 | 0.206 | met |
+| startup_loaded_overshoot_cold_high (%; -40 C; VIN 3.0 V; RL 120 ohm; CL 0, 100 pF) | at most 5 |  | 0.366 | 1.48 | met |
+| startup_overshoot_cold_high (%; -40 C; VIN 3.0 V; CL 0, 100 pF) | at most 5 |  | 0.251 | 3.55 | met |
+| startup_settling_cold_high (%; -40 C; VIN 3.0 V; CL 0, 100 pF) | at most 2 |  | 0.298 | 0.00985 | met |
+| main_pass_idle (uA; 85 C; VIN 3.0 V; 10 samples) | at most 0.3 |  | 0.0812 | 0.167 | met |
+| no_load_step_ripple_mismatch (mV; 85 C; VIN 3.0 V; 30 samples) | at most 5 |  |  | 0.0651 | met |
+| load_regulation_mismatch (mV; 10 samples) | at most 5 | 10.7 |  | 8.23 | missed, open |
+| output_error_heavy (%; 10 mA; 30 samples) | within 2 | -1.16 to 1.36 |  |  | met |
+| load_step_undershoot_no_cap (mV; CL 0) | at most 400 | 466 | 513 | 498 | missed, open |
+| phase_margin_mismatch (deg; 10 mA; CL 0, 100 pF; 10 samples) | at least 45 |  | 65 | 87.2 | met |
+| model_output_error (%) | at most 2 | 1.25 |  |  | met |
+| model_output_voltage (%) | at most 2 | 0.0254 | 0.0354 | 0.102 | met |
+| model_load_regulation (mV) | at most 5 | 0.0303 | 0.0447 | 0.872 | met |
+| model_line_regulation (mV) | at most 5 | 0.00544 | 0.00703 | 0.394 | met |
 <!-- end of results -->
 
 The drawn core alone (`signoff run signoff/ldo_core.toml` of 2026-12-26, on
@@ -145,17 +146,18 @@ design before the main-pass standby and was not repeated.
 Rows added for the handover work hold the main pass's idle current, the
 load regulation and the output error at 10 mA, the step with no load
 capacitor, the step at ss, 85 C, 1.5 V and the phase margin at 10 mA over
-fixed-seed mismatch samples. With the main-pass standby, vo2 rests a VSG
-of the main pass below VIN at light load, and load_step_overshoot (85.1 mV
-at most, 237.7 mV before the standby), phase_margin_mismatch (53.8 deg at
-least), load_step_settling_hot_low and output_error_heavy are met. Four miss
+fixed-seed mismatch samples, and no_load_step_ripple_mismatch holds the
+quiescent bench's step from no load to 10 mA over 30 samples at fast_hot,
+where the OTA's two boosts once drove vo2 in turn in one die
+(doc/design_notes.rst, Limit cycle of the two boosts after a step from no
+load). With the main-pass standby, vo2 rests a VSG of the main pass below
+VIN at light load, and load_step_overshoot (85.8 mV at most, 237.7 mV
+before the standby), phase_margin_mismatch (65.0 deg at least),
+load_step_settling_hot_low, output_error_heavy, main_pass_idle (0.167 uA at
+most) and no_load_step_ripple_mismatch (65 uV at most) are met. Three miss
 and stand in `signoff/pending` with their figures and reasons:
-load_step_undershoot_hot_low, load_step_undershoot_no_cap,
-load_regulation_mismatch and main_pass_idle, which is 0.151 uA at most in 19
-of its 20 runs but has no value in mismatch sample 1 at fast_hot, where vout
-breaks into a limit cycle after the quiescent bench's step to 10 mA
-(doc/design_notes.rst, Limit cycle after the full-load step in one sample
-at fast_hot). The undershoot comes near
+load_step_undershoot_hot_low, load_step_undershoot_no_cap and
+load_regulation_mismatch. The undershoot comes near
 1 mA, before the main pass is needed, so the standby does not lower it
 (doc/design_notes.rst, Handover to the main pass). The loop bench reads the
 margin at every 0 dB crossing with the phase wrapped, since the continuous
@@ -168,7 +170,7 @@ run of the results table.
 The rows restart_overshoot and restart_settling hold a second start-up,
 after VIN has fallen to 0 V in 10 us and stayed off for 20 us, 100 us or
 1 ms, to the start-up limits at every corner. The signoff run of
-2026-12-26 gives at most 3.17 % of overshoot (fast_hot, 1 ms off,
+2026-12-26 gives at most 3.20 % of overshoot (fast_hot, 1 ms off,
 100 pF) and 0.15 % of settling error. Over 10 fixed-seed samples at that
 condition the design before the start-up fix at -40 C and 3.0 V gave 2.44
 to 4.63 % of overshoot (`signoff sim` of the restart bench,
@@ -179,16 +181,16 @@ output error, load and line regulation and the output noise density from
 block runs at each corner: the divider alone, and the forward path (ldo_bias,
 ldo_core and ldo_pass_main) closed by a noiseless ideal divider. In the
 signoff run of 2026-12-26, at 10 kHz and 100 uA, it gives 778, 906 and
-632 nV/rtHz at tt, slow_cold and fast_hot, within 0.001 dB of transistor
+632 nV/rtHz at tt, slow_cold and fast_hot, within 0.002 dB of transistor
 .noise of the whole regulator, with stage1 the largest part (691 nV/rtHz at
 tt) ahead of the bias and the divider. Its untrimmed output error at tt is
-1.59 % (|mean| + 3 sigma), against -1.73 to 1.63 % from 30 transistor
+1.25 % (|mean| + 3 sigma), against -1.13 to 1.14 % from 30 transistor
 samples in the same run and 1.37 % from 200 (doc/sweeps.md, the design of
 2026-12-23). Its load regulation (0.030, 0.045 and 0.87 mV) and line
 regulation at 100 uA (0.005, 0.007 and 0.39 mV) match the settled
 transistor curves of `make sweeps` of 2026-12-23 (0.03, 0.05 and 0.89 mV;
 0.00, 0.01 and 0.39 mV), made on the design of that day and not repeated.
-The row load_regulation reads 0.94 to 2.09 mV because dcreg reads 20 us
+The row load_regulation reads 0.93 to 2.05 mV because dcreg reads 20 us
 plateaus of a transient, which still hold settling tails. The
 planted fault `divider_ratio_slip` (the fb tap one segment down the divider)
 is caught by model_output_voltage through the divider's block run.

@@ -39,7 +39,7 @@ Every row is held at the three corners of the specification unless it names fewe
 
 ## Results
 
-`signoff run signoff/ldo.toml` of 2026-12-26 ended in SIGNOFF FAIL.
+`signoff run signoff/ldo.toml` of 2026-12-26 ended in SIGNOFF OPEN.
 `signoff run signoff/ldo_core.toml` of 2026-12-26 ended in SIGNOFF PASS.
 
 Every row is held at each of its corners over all of its conditions. Worst is the figure
@@ -57,47 +57,48 @@ A row without a figure reads no figure, and an open row is listed under Open ite
 |---|---|---|---|---|---|---|---|---|
 | quiescent_current | uA | at most 3.5 | 1.5 | tt | 2 | 57.2 % | extracted core | met |
 | ground_current | uA | at most 20 | 14.7 | fast_hot | 5.28 | 26.4 % | extracted core | stretch, met |
-| phase_margin | deg | at least 45 | 70 | slow_cold, CL 100 pF, 10 mA | 25 | 55.5 % | extracted core | met |
-| load_step_undershoot | mV | at most 400 | 352 | tt | 48.4 | 12.1 % | extracted core | met |
-| load_step_settling | % | at most 1 | 0.0452 | slow_cold | 0.955 | 95.5 % | extracted core | met |
+| phase_margin | deg | at least 45 | 69.8 | slow_cold, CL 100 pF, 10 mA | 24.8 | 55.1 % | extracted core | met |
+| load_step_undershoot | mV | at most 400 | 352 | tt | 48.5 | 12.1 % | extracted core | met |
+| load_step_settling | % | at most 1 | 0.0187 | fast_hot | 0.981 | 98.1 % | extracted core | met |
 | load_step_undershoot_stretch | mV | at most 200 | 352 | tt | -152 | -75.8 % | extracted core | stretch, missed |
-| load_regulation | mV | at most 5 | 2.09 | slow_cold | 2.91 | 58.2 % | extracted core | met |
-| output_voltage_typical | % | at most 1 | 0.0508 | tt | 0.949 | 94.9 % | extracted core | met |
-| output_voltage | % | at most 2 | 0.123 | slow_cold | 1.88 | 93.8 % | extracted core | met |
-| psr | dB | at least 30 | 46.4 | tt, CL 100 pF, VIN 3.0 V | 16.4 | 54.6 % | extracted core | met |
-| output_error | % | within 2 | -1.73 | tt, 3 sigma of 30 samples | 0.273 | 13.7 % | extracted core | met |
-| startup_settling | % | at most 2 | 0.153 | slow_cold, CL 0 | 1.85 | 92.4 % | extracted core | met |
-| startup_overshoot | % | at most 5 | 3.04 | fast_hot, CL 100 pF | 1.96 | 39.3 % | extracted core | met |
+| load_regulation | mV | at most 5 | 2.05 | slow_cold | 2.95 | 59 % | extracted core | met |
+| output_voltage_typical | % | at most 1 | 0.0612 | tt | 0.939 | 93.9 % | extracted core | met |
+| output_voltage | % | at most 2 | 0.121 | slow_cold | 1.88 | 94 % | extracted core | met |
+| psr | dB | at least 30 | 46.3 | tt, CL 100 pF, VIN 3.0 V | 16.3 | 54.4 % | extracted core | met |
+| output_error | % | within 2 | 1.14 | tt, 3 sigma of 30 samples | 0.86 | 43 % | extracted core | met |
+| startup_settling | % | at most 2 | 0.156 | slow_cold, CL 0 | 1.84 | 92.2 % | extracted core | met |
+| startup_overshoot | % | at most 5 | 3.07 | fast_hot, CL 100 pF | 1.93 | 38.6 % | extracted core | met |
 | bias_startup | nA | at least 10 | 21 | slow_cold | 11 | 110 % | extracted core | met |
-| noise_model | dB | at most 3 | 0.000477 | slow_cold | 3 | 100 % | model | met |
-| load_step_overshoot | mV | at most 200 | 85.1 | fast_hot, CL 100 pF | 115 | 57.4 % | extracted core | met |
-| load_release_overshoot | mV | at most 400 | 364 | fast_hot, CL 0 | 35.6 | 8.91 % | extracted core | met |
-| load_release_settling | % | at most 1 | 0.306 | tt, CL 100 pF | 0.694 | 69.4 % | extracted core | met |
-| startup_loaded_settling | % | at most 2 | 0.00276 | tt, CL 0, RL 120 ohm | 2 | 99.9 % | extracted core | met |
-| startup_loaded_overshoot | % | at most 5 | 2.56 | fast_hot, CL 100 pF, RL 120 ohm | 2.44 | 48.8 % | extracted core | met |
-| restart_overshoot | % | at most 5 | 3.17 | fast_hot, CL 100 pF, toff 0.001 | 1.83 | 36.7 % | extracted core | met |
-| restart_settling | % | at most 2 | 0.147 | slow_cold, CL 0, toff 0.001 | 1.85 | 92.7 % | extracted core | met |
-| threshold_current | uA | 200 to 1000 | 353 | slow_cold | 153 | 76.6 % | extracted core | met |
-| threshold_current_mismatch | uA | 200 to 1000 | 290 | slow_cold, sample 13 | 89.8 | 44.9 % | extracted core | met |
-| startup_settling_2ma_mismatch | % | at most 2 | 0.0839 | slow_cold, sample 11 | 1.92 | 95.8 % | extracted core | met |
-| phase_margin_transition | deg | at least 45 | 89.7 | fast_hot, CL 100 pF, 200 uA | 44.7 | 99.3 % | extracted core | met |
-| cold_high_ripple | mV | at most 1 | 0.664 | slow_cold, -40 C, VIN 3.0 V | 0.336 | 33.6 % | extracted core | met |
-| load_step_undershoot_hot_low | mV | at most 400 | 415 | slow_cold, 85 C, sample 6 | -15 | -3.74 % | extracted core | missed, open |
-| load_step_settling_hot_low | % | at most 1 | 0.825 | slow_cold, 85 C, sample 2 | 0.175 | 17.5 % | extracted core | met |
-| load_step_settling_fast_low | % | at most 1 | 0.0546 | fast_hot, VIN 1.5 V | 0.945 | 94.5 % | extracted core | met |
-| load_step_undershoot_cold_high | mV | at most 400 | 336 | slow_cold, CL 100 pF, -40 C, VIN 3.0 V | 63.8 | 15.9 % | extracted core | met |
-| load_step_overshoot_cold_high | mV | at most 200 | 160 | slow_cold, CL 100 pF, -40 C, VIN 3.0 V | 40.5 | 20.2 % | extracted core | met |
-| load_release_overshoot_cold_high | mV | at most 400 | 277 | slow_cold, CL 0, -40 C, VIN 3.0 V | 123 | 30.7 % | extracted core | met |
-| load_release_settling_cold_high | % | at most 1 | 0.225 | slow_cold, CL 100 pF, -40 C, VIN 3.0 V | 0.775 | 77.5 % | extracted core | met |
-| startup_loaded_overshoot_cold_high | % | at most 5 | 1.44 | fast_hot, CL 0, RL 120 ohm, -40 C, VIN 3.0 V | 3.56 | 71.2 % | extracted core | met |
-| startup_overshoot_cold_high | % | at most 5 | 3.49 | fast_hot, CL 0, -40 C, VIN 3.0 V | 1.51 | 30.1 % | extracted core | met |
-| startup_settling_cold_high | % | at most 2 | 0.266 | slow_cold, CL 0, -40 C, VIN 3.0 V | 1.73 | 86.7 % | extracted core | met |
-| main_pass_idle | uA | at most 0.3 | no figure |  | no figure | no figure | extracted core | no figure, open |
-| load_regulation_mismatch | mV | at most 5 | 10.4 | tt, sample 6 | -5.36 | -107 % | extracted core | missed, open |
-| output_error_heavy | % | within 2 | -1.61 | tt, 10 mA, 3 sigma of 30 samples | 0.386 | 19.3 % | extracted core | met |
-| load_step_undershoot_no_cap | mV | at most 400 | 513 | slow_cold, CL 0 | -113 | -28.2 % | extracted core | missed, open |
-| phase_margin_mismatch | deg | at least 45 | 53.8 | slow_cold, CL 100 pF, 10 mA, sample 7 | 8.79 | 19.5 % | extracted core | met |
-| model_output_error | % | at most 2 | 1.59 | tt | 0.407 | 20.3 % | model | met |
+| noise_model | dB | at most 3 | 0.00187 | slow_cold | 3 | 99.9 % | model | met |
+| load_step_overshoot | mV | at most 200 | 85.8 | fast_hot, CL 100 pF | 114 | 57.1 % | extracted core | met |
+| load_release_overshoot | mV | at most 400 | 363 | fast_hot, CL 0 | 37.1 | 9.26 % | extracted core | met |
+| load_release_settling | % | at most 1 | 0.289 | tt, CL 100 pF | 0.711 | 71.1 % | extracted core | met |
+| startup_loaded_settling | % | at most 2 | 0.00282 | tt, CL 100 pF, RL 120 ohm | 2 | 99.9 % | extracted core | met |
+| startup_loaded_overshoot | % | at most 5 | 2.75 | fast_hot, CL 100 pF, RL 120 ohm | 2.25 | 45 % | extracted core | met |
+| restart_overshoot | % | at most 5 | 3.2 | fast_hot, CL 100 pF, toff 0.001 | 1.8 | 36 % | extracted core | met |
+| restart_settling | % | at most 2 | 0.148 | slow_cold, CL 0, toff 0.001 | 1.85 | 92.6 % | extracted core | met |
+| threshold_current | uA | 200 to 1000 | 355 | slow_cold | 155 | 77.6 % | extracted core | met |
+| threshold_current_mismatch | uA | 200 to 1000 | 244 | slow_cold, sample 11 | 43.7 | 21.9 % | extracted core | met |
+| startup_settling_2ma_mismatch | % | at most 2 | 0.0952 | slow_cold, sample 2 | 1.9 | 95.2 % | extracted core | met |
+| phase_margin_transition | deg | at least 45 | 89.7 | fast_hot, CL 100 pF, 500 uA | 44.7 | 99.3 % | extracted core | met |
+| cold_high_ripple | mV | at most 1 | 0.487 | slow_cold, -40 C, VIN 3.0 V | 0.513 | 51.3 % | extracted core | met |
+| load_step_undershoot_hot_low | mV | at most 400 | 415 | slow_cold, 85 C, sample 6 | -15.3 | -3.81 % | extracted core | missed, open |
+| load_step_settling_hot_low | % | at most 1 | 0.423 | slow_cold, 85 C, sample 2 | 0.577 | 57.7 % | extracted core | met |
+| load_step_settling_fast_low | % | at most 1 | 0.0417 | fast_hot, VIN 1.5 V | 0.958 | 95.8 % | extracted core | met |
+| load_step_undershoot_cold_high | mV | at most 400 | 336 | slow_cold, CL 100 pF, -40 C, VIN 3.0 V | 64.4 | 16.1 % | extracted core | met |
+| load_step_overshoot_cold_high | mV | at most 200 | 159 | slow_cold, CL 100 pF, -40 C, VIN 3.0 V | 40.6 | 20.3 % | extracted core | met |
+| load_release_overshoot_cold_high | mV | at most 400 | 272 | slow_cold, CL 0, -40 C, VIN 3.0 V | 128 | 32 % | extracted core | met |
+| load_release_settling_cold_high | % | at most 1 | 0.206 | fast_hot, CL 100 pF, -40 C, VIN 3.0 V | 0.794 | 79.4 % | extracted core | met |
+| startup_loaded_overshoot_cold_high | % | at most 5 | 1.48 | fast_hot, CL 100 pF, RL 120 ohm, -40 C, VIN 3.0 V | 3.52 | 70.3 % | extracted core | met |
+| startup_overshoot_cold_high | % | at most 5 | 3.55 | fast_hot, CL 0, -40 C, VIN 3.0 V | 1.45 | 29.1 % | extracted core | met |
+| startup_settling_cold_high | % | at most 2 | 0.298 | slow_cold, CL 0, -40 C, VIN 3.0 V | 1.7 | 85.1 % | extracted core | met |
+| main_pass_idle | uA | at most 0.3 | 0.167 | fast_hot, 85 C, VIN 3.0 V, sample 4 | 0.133 | 44.4 % | extracted core | met |
+| no_load_step_ripple_mismatch | mV | at most 5 | 0.0651 | fast_hot, 85 C, VIN 3.0 V, sample 11 | 4.93 | 98.7 % | extracted core | met |
+| load_regulation_mismatch | mV | at most 5 | 10.7 | tt, sample 7 | -5.72 | -114 % | extracted core | missed, open |
+| output_error_heavy | % | within 2 | 1.36 | tt, 10 mA, 3 sigma of 30 samples | 0.639 | 31.9 % | extracted core | met |
+| load_step_undershoot_no_cap | mV | at most 400 | 513 | slow_cold, CL 0 | -113 | -28.1 % | extracted core | missed, open |
+| phase_margin_mismatch | deg | at least 45 | 65 | slow_cold, CL 100 pF, 10 mA, sample 3 | 20 | 44.5 % | extracted core | met |
+| model_output_error | % | at most 2 | 1.25 | tt | 0.752 | 37.6 % | model | met |
 | model_output_voltage | % | at most 2 | 0.102 | fast_hot | 1.9 | 94.9 % | model | met |
 | model_load_regulation | mV | at most 5 | 0.872 | fast_hot | 4.13 | 82.6 % | model | met |
 | model_line_regulation | mV | at most 5 | 0.394 | fast_hot | 4.61 | 92.1 % | model | met |
@@ -107,7 +108,7 @@ A row without a figure reads no figure, and an open row is listed under Open ite
 | Row | Unit | Limit | Worst | Where | Margin | Share | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | core_quiescent_current | uA | at most 1.1 | 0.972 | tt | 0.128 | 11.6 % | extracted | met |
-| core_quiescent_current_corners | uA | at most 1.5 | 1.82 | fast_hot | -0.316 | -21 % | extracted | stretch, missed |
+| core_quiescent_current_corners | uA | at most 1.5 | 1.82 | fast_hot | -0.315 | -21 % | extracted | stretch, missed |
 
 ### Open items
 
@@ -117,11 +118,10 @@ A row without a figure reads no figure, and an open row is listed under Open ite
 | `mismatch_load_step_undershoot` | load_step_undershoot, met at every corner without mismatch, misses over 10 fixed-seed samples (make mismatch of 2026-12-23, extracted core, doc/mismatch.md): 344 to 502 mV at tt (2 of 10 over 400 mV), 340 to 548 mV at slow_cold (4 of 10) and 342 to 444 mV at fast_hot (1 of 10); the second dip of the step, when vo2 falls late and slowly from VIN (design notes, Rows over mismatch); ss, 85 C, 1.5 V is the row load_step_undershoot_hot_low |
 | `mismatch_load_release_settling` | load_release_settling over 10 fixed-seed samples (make mismatch of 2026-12-23): 0.13 to 2.60 % at slow_cold with 100 pF (5 of 10 over 1 %) and 0.19 to 1.06 % at ss, 85 C, 1.5 V (1 of 10); vout falls below its level while vo1 is still at VIN and returns over about 20 us, as slowly as the light-load loop's 28 kHz crossover allows; not yet traced to a device |
 | `mismatch_load_step_overshoot` | load_step_overshoot, out of reach at the corners, over 10 fixed-seed samples (make mismatch of 2026-12-23): 215 to 338 mV at fast_hot with no load capacitor (every sample over 200 mV), and 209 and 216 mV in two samples at 100 pF; these runs were made on the design before the main-pass standby, with which load_step_overshoot meets at every corner (88.2 mV at most, signoff run of 2026-12-23), and were not repeated |
-| `ldo:spec:load_step_undershoot_hot_low` | 389.9 to 415.0 mV over 10 fixed-seed mismatch samples at ss, 85 C, 1.5 V, 100 pF, 6 of 10 over 400 mV (signoff run of 2026-12-26, extracted core), against 389.6 to 415.3 mV on the core drawn before the substrate ties of LU.b (signoff run of 2026-12-25), and 387.4 to 421.2 mV over 20 samples of an earlier design (signoff sim, 11 of 20 over); each change of the core's layout renumbers the extracted netlist, so its samples are a new draw; the first dip, while the sub pass alone carries the step, sets it (doc/attempts, load_step_undershoot_hot_low 1 to 3, on the nominal run) |
-| `ldo:spec:load_step_undershoot_no_cap` | 468.4, 512.7 and 499.9 mV at tt, slow_cold and fast_hot with no load capacitor (signoff run of 2026-12-26, extracted core), against 400 mV; the first dip comes near 1 mA, while vo1 is pulled down through Cc alone, and at fast_hot the bench's deck gives one of two outcomes of the simulator (design notes, Two outcomes of the step without load capacitor at fast_hot) |
-| `ldo:spec:load_regulation_mismatch` | 0.70 to 10.36 mV over 10 fixed-seed samples each at tt and fast_hot, 5 of 20 over 5 mV (signoff run of 2026-12-26, extracted core), against 5 mV, since dcreg reads 20 us plateaus that still hold settling tails; over 100 samples at tt (signoff sim, 2026-12-24, the design of 2026-12-23) 0.93 to 15.93 mV with 33 over, so the spread is the design's; two attempts in doc/attempts (load_regulation_mismatch 1 and 2), the second kept; the fold sinks' own mismatch is the floor left |
-| `ldo:spec:main_pass_idle` | 1 of 20 runs gives no value (signoff run of 2026-12-26, extracted core): mismatch sample 1 at fast_hot (ff, 85 C, 3.0 V) breaks into a limit cycle after the quiescent bench's step from 0 to 10 mA, vout swinging between 0 and 1.88 V at 5.1 MHz to the end of the run, so the bench refuses its figures; the other 19 runs give 0.055 to 0.151 uA against 0.3 uA; the loop bench's sample 1 at fast_hot gives 104 deg of phase margin at 10 mA, but whether its draw is the same die was not checked; the cause is not traced (design notes, Limit cycle after the full-load step in one sample at fast_hot) |
-| `ci_time` | signoff run signoff/ldo.toml took 54 min on 8 cores (2026-12-23), its spec check 1461 s on 2026-12-24 with the restart fix and 3988 s with the start-up fix at -40 C and 3.0 V (a 10-sample start-up sim shared the cores for its first 16 minutes), and the clean-clone CI of the restart fix 1951 s in all and of the start-up fix 4531 s (with the datasheet's plot runs on 3 of the cores), and on 2026-12-25 the spec check 1854 s (make signoff, 31 min on 8 cores, nothing else running), and on 2026-12-26 2509 s (make signoff on 8 cores, with a signoff sim of the model bench on 2 cores beside it for part of the run) and 3254 s in a clean-clone CI of about 55 min in all with nothing else running, against the 30 minutes that the handover work sets for CI; the loop bench takes 186 of its 382 CPU-minutes, with three 60 us power-ups a run, and its 20 ns steps, which carry KLU through the main-pass hold latch's flip, add about a quarter to each; the restart rows add 18 runs of about 60 CPU-minutes in all (signoff sim of the restart bench at the three corners, 2026-12-24), most of it in the 1 ms off time at 20 ns steps |
+| `ldo:spec:load_step_undershoot_hot_low` | 389.5 to 415.3 mV over 10 fixed-seed mismatch samples at ss, 85 C, 1.5 V, 100 pF, 6 of 10 over 400 mV (signoff run of 2026-12-26 with the pull-up boost halved, extracted core), against 389.9 to 415.0 mV on the core before that change and 389.6 to 415.3 mV on the core drawn before the substrate ties of LU.b; on the draws of the core before the change the halved boost gives 390.1 to 415.2 mV, each sample within 0.4 mV of its figure before (copies of the ten signoff decks with that core's netlist and four of the boost's eight output fingers tied off), and 387.4 to 421.2 mV over 20 samples of an earlier design (signoff sim, 11 of 20 over); each change of the core's layout renumbers the extracted netlist, so its samples are a new draw; the first dip, while the sub pass alone carries the step, sets it (doc/attempts, load_step_undershoot_hot_low 1 to 3, on the nominal run) |
+| `ldo:spec:load_step_undershoot_no_cap` | 466.1, 512.6 and 497.9 mV at tt, slow_cold and fast_hot with no load capacitor (signoff run of 2026-12-26 with the pull-up boost halved, extracted core), against 400 mV; the first dip comes near 1 mA, while vo1 is pulled down through Cc alone, and at fast_hot the bench's deck gives one of two outcomes of the simulator (design notes, Two outcomes of the step without load capacitor at fast_hot) |
+| `ldo:spec:load_regulation_mismatch` | 0.57 to 10.72 mV over 10 fixed-seed samples each at tt and fast_hot, 6 of 20 over 5 mV (signoff run of 2026-12-26 with the pull-up boost halved, extracted core), against 5 mV, since dcreg reads 20 us plateaus that still hold settling tails; on the draws of the core before that change, 0.70 to 10.36 mV with 5 of 20 over, and there the halved boost moves each of the 20 samples by under 0.01 mV (copies of the signoff decks with that core's netlist and four of the boost's eight output fingers tied off), so the new figures are the new draw's; over 100 samples at tt (signoff sim, 2026-12-24, the design of 2026-12-23) 0.93 to 15.93 mV with 33 over, so the spread is the design's; two attempts in doc/attempts (load_regulation_mismatch 1 and 2), the second kept; the fold sinks' own mismatch is the floor left |
+| `ci_time` | signoff run signoff/ldo.toml took 54 min on 8 cores (2026-12-23), its spec check 1461 s on 2026-12-24 with the restart fix and 3988 s with the start-up fix at -40 C and 3.0 V (a 10-sample start-up sim shared the cores for its first 16 minutes), and the clean-clone CI of the restart fix 1951 s in all and of the start-up fix 4531 s (with the datasheet's plot runs on 3 of the cores), and on 2026-12-25 the spec check 1854 s (make signoff, 31 min on 8 cores, nothing else running), and on 2026-12-26 2509 s (make signoff on 8 cores, with a signoff sim of the model bench on 2 cores beside it for part of the run) and 3254 s in a clean-clone CI of about 55 min in all with nothing else running, and with the pull-up boost halved and the row no_load_step_ripple_mismatch, whose 30 quiescent runs at fast_hot share their first 10 with main_pass_idle, 2257 s (signoff run signoff/ldo.toml of 38 min on 8 cores, with the run of signoff/ldo_core.toml and one ngspice run beside it in its first minutes) and 1964 s in a second such run of 33 min with nothing else running, against the 30 minutes that the handover work sets for CI; the loop bench takes 186 of its 382 CPU-minutes, with three 60 us power-ups a run, and its 20 ns steps, which carry KLU through the main-pass hold latch's flip, add about a quarter to each; the restart rows add 18 runs of about 60 CPU-minutes in all (signoff sim of the restart bench at the three corners, 2026-12-24), most of it in the 1 ms off time at 20 ns steps |
 
 ### Definitions of the rows
 
@@ -165,6 +165,7 @@ A row without a figure reads no figure, and an open row is listed under Open ite
 | startup_overshoot_cold_high | startup_overshoot at -40 C and 3.0 V, 1 uA load |
 | startup_settling_cold_high | startup_settling at -40 C and 3.0 V, 1 uA load |
 | main_pass_idle | Main pass current at no load after start-up, in every one of 10 fixed-seed mismatch samples, at fast_hot and at ss, wcs passives, 85 C, 3.0 V; under half the divider current, so that the sub pass keeps the loop |
+| no_load_step_ripple_mismatch | Output ripple at no load and on the 10 mA plateau after the quiescent bench's step from 0 to 10 mA in 1 us, in every one of 30 fixed-seed mismatch samples at fast_hot |
 | load_regulation_mismatch | load_regulation in every one of 10 fixed-seed mismatch samples |
 | output_error_heavy | Untrimmed output error from 1.2 V at 10 mA and VIN 1.8 V, as the mean less and plus three sigma over 30 fixed-seed mismatch samples |
 | load_step_undershoot_no_cap | load_step_undershoot (1 uA to 10 mA in 1 us) with no load capacitor |
@@ -206,15 +207,15 @@ The output noise density of the model (dashed) and of the transistors (solid) at
 | Part (nV/rtHz) | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | bias | 281 | 458 | 147 |
-| stage2 | 0.218 | 0.419 | 0.108 |
-| discharge | 0.143 | 0.0998 | 1.98 |
+| stage2 | 0.209 | 0.418 | 0.106 |
+| discharge | 0.142 | 0.0998 | 1.98 |
+| ffota | 5.19 | 8.59 | 2.85 |
 | stage1 | 691 | 748 | 581 |
-| ffota | 5.18 | 8.63 | 2.84 |
-| core, other | 0.0716 | 0.168 | 0.0804 |
-| sub pass | 0.497 | 0.667 | 0.345 |
-| main pass | 0.00818 | 0.01 | 0.00633 |
-| load | 0.0223 | 0.027 | 0.0171 |
-| supply | 0.003 | 0.00442 | 0.00153 |
+| core, other | 0.0708 | 0.167 | 0.0805 |
+| sub pass | 0.502 | 0.676 | 0.346 |
+| main pass | 0.00832 | 0.0101 | 0.0064 |
+| load | 0.0225 | 0.0273 | 0.0171 |
+| supply | 0.00301 | 0.00444 | 0.00154 |
 | divider | 219 | 223 | 197 |
 | reference | 25.2 | 21.3 | 27.9 |
 | model, total | 778 | 906 | 632 |
@@ -243,8 +244,8 @@ sees it through the divider's run (model_output_voltage fails).
 | Figure | model, tt | model, slow_cold | model, fast_hot | transistors, tt | transistors, slow_cold | transistors, fast_hot |
 |---|---|---|---|---|---|---|
 | Output noise at 10 kHz, 100 uA (nV/rtHz) | 778 | 906 | 632 | 778 | 906 | 632 |
-| Load regulation, 1 uA to 10 mA (mV) | 0.0304 | 0.0447 | 0.872 | 1.05 | 2.09 | 0.943 |
-| Untrimmed output error, abs(mean) + 3 sigma (%) | 1.59 |  |  | -1.73 to 1.63 |  |  |
+| Load regulation, 1 uA to 10 mA (mV) | 0.0303 | 0.0447 | 0.872 | 1.16 | 2.05 | 0.93 |
+| Untrimmed output error, abs(mean) + 3 sigma (%) | 1.25 |  |  | -1.13 to 1.14 |  |  |
 
 The noise figures come from the model bench's own transistor .noise run at the same corner, from `signoff sim signoff/ldo.toml model --corner tt,slow_cold,fast_hot --at span=1 --samples 0 -j 3 --out build/datasheet/model` of 2026-12-26. The other figures are those of the last signoff run. The transistor figure of the load regulation is read on 20 us plateaus of a transient, which still hold settling tails, so it reads above the model's; the model's comes from settled operating points, as do the transistor curves of load and line regulation in doc/sweeps.md.
 
@@ -252,11 +253,11 @@ Every figure of the model bench at each corner, from `signoff sim signoff/ldo.to
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| noise_delta_db | 0.00019 | 0.000477 | 0.000104 |
+| noise_delta_db | 0.000238 | 0.00187 | 0.000104 |
 | noise_model_nv | 778 | 906 | 632 |
 | noise_transistor_nv | 778 | 906 | 632 |
 | noise_stage1_nv | 691 | 748 | 581 |
-| noise_ffota_nv | 5.18 | 8.63 | 2.84 |
+| noise_ffota_nv | 5.19 | 8.59 | 2.85 |
 | noise_bias_nv | 281 | 458 | 147 |
 | noise_divider_nv | 219 | 223 | 197 |
 | noise_reference_nv | 25.2 | 21.3 | 27.9 |
@@ -264,12 +265,12 @@ Every figure of the model bench at each corner, from `signoff sim signoff/ldo.to
 | divider_ratio | 0.5 | 0.5 | 0.5 |
 | divider_thermal_ratio | 1.01 | 1.01 | 1.01 |
 | offset_mv | -0.0243 | -0.0299 | -0.61 |
-| loadreg_mv | 0.0304 | 0.0447 | 0.872 |
-| linereg_mv | 0.0054 | 0.00688 | 0.394 |
-| error_pct | 1.59 | no figure | no figure |
-| error_mean_pct | -0.00405 | no figure | no figure |
-| error_sigma_pct | 0.53 | no figure | no figure |
-| offset_sigma_mv | 2.7 | no figure | no figure |
+| loadreg_mv | 0.0303 | 0.0447 | 0.872 |
+| linereg_mv | 0.00544 | 0.00703 | 0.394 |
+| error_pct | 1.25 | no figure | no figure |
+| error_mean_pct | -0.00404 | no figure | no figure |
+| error_sigma_pct | 0.415 | no figure | no figure |
+| offset_sigma_mv | 1.84 | no figure | no figure |
 | ratio_sigma_pct | 0.279 | no figure | no figure |
 | ratio_sigma_drawn_pct | 0.301 | no figure | no figure |
 
