@@ -121,7 +121,7 @@ A row without a figure reads no figure, and an open row is listed under Open ite
 | `ldo:spec:load_step_undershoot_hot_low` | 389.5 to 415.3 mV over 10 fixed-seed mismatch samples at ss, 85 C, 1.5 V, 100 pF, 6 of 10 over 400 mV (signoff run of 2026-12-26 with the pull-up boost halved, extracted core), against 389.9 to 415.0 mV on the core before that change and 389.6 to 415.3 mV on the core drawn before the substrate ties of LU.b; on the draws of the core before the change the halved boost gives 390.1 to 415.2 mV, each sample within 0.4 mV of its figure before (copies of the ten signoff decks with that core's netlist and four of the boost's eight output fingers tied off), and 387.4 to 421.2 mV over 20 samples of an earlier design (signoff sim, 11 of 20 over); each change of the core's layout renumbers the extracted netlist, so its samples are a new draw; the first dip, while the sub pass alone carries the step, sets it (doc/attempts, load_step_undershoot_hot_low 1 to 3, on the nominal run) |
 | `ldo:spec:load_step_undershoot_no_cap` | 466.1, 512.6 and 497.9 mV at tt, slow_cold and fast_hot with no load capacitor (signoff run of 2026-12-26 with the pull-up boost halved, extracted core), against 400 mV; the first dip comes near 1 mA, while vo1 is pulled down through Cc alone, and at fast_hot the bench's deck gives one of two outcomes of the simulator (design notes, Two outcomes of the step without load capacitor at fast_hot) |
 | `ldo:spec:load_regulation_mismatch` | 0.57 to 10.72 mV over 10 fixed-seed samples each at tt and fast_hot, 6 of 20 over 5 mV (signoff run of 2026-12-26 with the pull-up boost halved, extracted core), against 5 mV, since dcreg reads 20 us plateaus that still hold settling tails; on the draws of the core before that change, 0.70 to 10.36 mV with 5 of 20 over, and there the halved boost moves each of the 20 samples by under 0.01 mV (copies of the signoff decks with that core's netlist and four of the boost's eight output fingers tied off), so the new figures are the new draw's; over 100 samples at tt (signoff sim, 2026-12-24, the design of 2026-12-23) 0.93 to 15.93 mV with 33 over, so the spread is the design's; two attempts in doc/attempts (load_regulation_mismatch 1 and 2), the second kept; the fold sinks' own mismatch is the floor left |
-| `ci_time` | signoff run signoff/ldo.toml took 54 min on 8 cores (2026-12-23), its spec check 1461 s on 2026-12-24 with the restart fix and 3988 s with the start-up fix at -40 C and 3.0 V (a 10-sample start-up sim shared the cores for its first 16 minutes), and the clean-clone CI of the restart fix 1951 s in all and of the start-up fix 4531 s (with the datasheet's plot runs on 3 of the cores), and on 2026-12-25 the spec check 1854 s (make signoff, 31 min on 8 cores, nothing else running), and on 2026-12-26 2509 s (make signoff on 8 cores, with a signoff sim of the model bench on 2 cores beside it for part of the run) and 3254 s in a clean-clone CI of about 55 min in all with nothing else running, and with the pull-up boost halved and the row no_load_step_ripple_mismatch, whose 30 quiescent runs at fast_hot share their first 10 with main_pass_idle, 2257 s (signoff run signoff/ldo.toml of 38 min on 8 cores, with the run of signoff/ldo_core.toml and one ngspice run beside it in its first minutes) and 1964 s in a second such run of 33 min with nothing else running, against the 30 minutes that the handover work sets for CI; the loop bench takes 186 of its 382 CPU-minutes, with three 60 us power-ups a run, and its 20 ns steps, which carry KLU through the main-pass hold latch's flip, add about a quarter to each; the restart rows add 18 runs of about 60 CPU-minutes in all (signoff sim of the restart bench at the three corners, 2026-12-24), most of it in the 1 ms off time at 20 ns steps |
+| `ci_time` | signoff run signoff/ldo.toml took 54 min on 8 cores (2026-12-23), its spec check 1461 s on 2026-12-24 with the restart fix and 3988 s with the start-up fix at -40 C and 3.0 V (a 10-sample start-up sim shared the cores for its first 16 minutes), and the clean-clone CI of the restart fix 1951 s in all and of the start-up fix 4531 s (with the datasheet's plot runs on 3 of the cores), and on 2026-12-25 the spec check 1854 s (make signoff, 31 min on 8 cores, nothing else running), and on 2026-12-26 2509 s (make signoff on 8 cores, with a signoff sim of the model bench on 2 cores beside it for part of the run) and 3254 s in a clean-clone CI of about 55 min in all with nothing else running, and with the pull-up boost halved and the row no_load_step_ripple_mismatch, whose 30 quiescent runs at fast_hot share their first 10 with main_pass_idle, 2257 s (signoff run signoff/ldo.toml of 38 min on 8 cores, with the run of signoff/ldo_core.toml and one ngspice run beside it in its first minutes) and 1964 s in a second such run of 33 min with nothing else running, and 2150 s in a clean-clone CI of 37 min in all with nothing else running, against the 30 minutes that the handover work sets for CI; the loop bench takes 186 of its 382 CPU-minutes, with three 60 us power-ups a run, and its 20 ns steps, which carry KLU through the main-pass hold latch's flip, add about a quarter to each; the restart rows add 18 runs of about 60 CPU-minutes in all (signoff sim of the restart bench at the three corners, 2026-12-24), most of it in the 1 ms off time at 20 ns steps |
 
 ### Definitions of the rows
 
