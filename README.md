@@ -147,8 +147,7 @@ Rows added for the handover work hold the main pass's idle current, the
 load regulation and the output error at 10 mA, the step with no load
 capacitor, the step at ss, 85 C, 1.5 V and the phase margin at 10 mA over
 fixed-seed mismatch samples, and no_load_step_ripple_mismatch holds the
-quiescent bench's step from no load to 10 mA over 30 samples at fast_hot,
-where the OTA's two boosts once drove vo2 in turn in one die
+quiescent bench's step from no load to 10 mA over 30 samples at fast_hot
 (doc/design_notes.rst, Limit cycle of the two boosts after a step from no
 load). With the main-pass standby, vo2 rests a VSG of the main pass below
 VIN at light load, and load_step_overshoot (85.8 mV at most, 237.7 mV

@@ -115,12 +115,12 @@ A row without a figure reads no figure, and an open row is listed under Open ite
 | Item | Reason |
 |---|---|
 | `crossing_load_step_overshoot` | load_step_overshoot, out of reach at the corners, also misses at three crossings with no load capacitor (make crossings of 2026-12-22, extracted core): sf 202.4 mV, fs 208.6 mV and tt with res bcs and cap wcs 212.8 mV, against 200 mV; the same first ring of the step as at fast_hot, with no corner of the specification at these crossings to hold it as a row; these runs were made on the design before the main-pass standby, with which load_step_overshoot meets at every corner (88.2 mV at most, signoff run of 2026-12-23), and were not repeated |
-| `mismatch_load_step_undershoot` | load_step_undershoot, met at every corner without mismatch, misses over 10 fixed-seed samples (make mismatch of 2026-12-23, extracted core, doc/mismatch.md): 344 to 502 mV at tt (2 of 10 over 400 mV), 340 to 548 mV at slow_cold (4 of 10) and 342 to 444 mV at fast_hot (1 of 10); the second dip of the step, when vo2 falls late and slowly from VIN (design notes, Rows over mismatch); ss, 85 C, 1.5 V is the row load_step_undershoot_hot_low |
+| `mismatch_load_step_undershoot` | load_step_undershoot, met at every corner without mismatch, misses over 10 fixed-seed samples (make mismatch of 2026-12-23, extracted core, doc/mismatch.md): 344 to 502 mV at tt (2 of 10 over 400 mV), 340 to 548 mV at slow_cold (4 of 10) and 342 to 444 mV at fast_hot (1 of 10); the second dip of the step, when vo2 falls late and slowly from VIN (design notes, Rows over mismatch); ss, 85 C, 1.5 V is the row load_step_undershoot_hot_low; a signoff sim of the loadstep rows of benches/mismatch.toml at fast_hot alone on 2026-12-26, on the core with the pull-up boost halved, gives 343.0 to 362.6 mV over its 10 samples, none over 400 mV; tt and slow_cold were not repeated |
 | `mismatch_load_release_settling` | load_release_settling over 10 fixed-seed samples (make mismatch of 2026-12-23): 0.13 to 2.60 % at slow_cold with 100 pF (5 of 10 over 1 %) and 0.19 to 1.06 % at ss, 85 C, 1.5 V (1 of 10); vout falls below its level while vo1 is still at VIN and returns over about 20 us, as slowly as the light-load loop's 28 kHz crossover allows; not yet traced to a device |
-| `mismatch_load_step_overshoot` | load_step_overshoot, out of reach at the corners, over 10 fixed-seed samples (make mismatch of 2026-12-23): 215 to 338 mV at fast_hot with no load capacitor (every sample over 200 mV), and 209 and 216 mV in two samples at 100 pF; these runs were made on the design before the main-pass standby, with which load_step_overshoot meets at every corner (88.2 mV at most, signoff run of 2026-12-23), and were not repeated |
-| `ldo:spec:load_step_undershoot_hot_low` | 389.5 to 415.3 mV over 10 fixed-seed mismatch samples at ss, 85 C, 1.5 V, 100 pF, 6 of 10 over 400 mV (signoff run of 2026-12-26 with the pull-up boost halved, extracted core), against 389.9 to 415.0 mV on the core before that change and 389.6 to 415.3 mV on the core drawn before the substrate ties of LU.b; on the draws of the core before the change the halved boost gives 390.1 to 415.2 mV, each sample within 0.4 mV of its figure before (copies of the ten signoff decks with that core's netlist and four of the boost's eight output fingers tied off), and 387.4 to 421.2 mV over 20 samples of an earlier design (signoff sim, 11 of 20 over); each change of the core's layout renumbers the extracted netlist, so its samples are a new draw; the first dip, while the sub pass alone carries the step, sets it (doc/attempts, load_step_undershoot_hot_low 1 to 3, on the nominal run) |
+| `mismatch_load_step_overshoot` | load_step_overshoot, out of reach at the corners, over 10 fixed-seed samples (make mismatch of 2026-12-23): 215 to 338 mV at fast_hot with no load capacitor (every sample over 200 mV), and 209 and 216 mV in two samples at 100 pF; these runs were made on the design before the main-pass standby, with which load_step_overshoot meets at every corner (88.2 mV at most, signoff run of 2026-12-23), and were not repeated until a signoff sim of the loadstep rows of benches/mismatch.toml at fast_hot alone on 2026-12-26, on the core with the pull-up boost halved, which gives 15.1 to 111.9 mV over its 10 samples with 0 and 100 pF; slow_cold was not repeated |
+| `ldo:spec:load_step_undershoot_hot_low` | 389.5 to 415.3 mV over 10 fixed-seed mismatch samples at ss, 85 C, 1.5 V, 100 pF, 6 of 10 over 400 mV (signoff run of 2026-12-26 with the pull-up boost halved, extracted core), against 389.9 to 415.0 mV on the core before that change (signoff run of 2026-12-26 before it) and 389.6 to 415.3 mV on the core drawn before the substrate ties of LU.b (signoff run of 2026-12-25); on the draws of the core before the change the halved boost gives 390.1 to 415.2 mV, each sample within 0.4 mV of its figure before (copies of the ten signoff decks with that core's netlist and four of the boost's eight output fingers tied off), and 387.4 to 421.2 mV over 20 samples of an earlier design (signoff sim, 11 of 20 over); each change of the core's layout renumbers the extracted netlist, so its samples are a new draw; the first dip, while the sub pass alone carries the step, sets it (doc/attempts, load_step_undershoot_hot_low 1 to 3, on the nominal run) |
 | `ldo:spec:load_step_undershoot_no_cap` | 466.1, 512.6 and 497.9 mV at tt, slow_cold and fast_hot with no load capacitor (signoff run of 2026-12-26 with the pull-up boost halved, extracted core), against 400 mV; the first dip comes near 1 mA, while vo1 is pulled down through Cc alone, and at fast_hot the bench's deck gives one of two outcomes of the simulator (design notes, Two outcomes of the step without load capacitor at fast_hot) |
-| `ldo:spec:load_regulation_mismatch` | 0.57 to 10.72 mV over 10 fixed-seed samples each at tt and fast_hot, 6 of 20 over 5 mV (signoff run of 2026-12-26 with the pull-up boost halved, extracted core), against 5 mV, since dcreg reads 20 us plateaus that still hold settling tails; on the draws of the core before that change, 0.70 to 10.36 mV with 5 of 20 over, and there the halved boost moves each of the 20 samples by under 0.01 mV (copies of the signoff decks with that core's netlist and four of the boost's eight output fingers tied off), so the new figures are the new draw's; over 100 samples at tt (signoff sim, 2026-12-24, the design of 2026-12-23) 0.93 to 15.93 mV with 33 over, so the spread is the design's; two attempts in doc/attempts (load_regulation_mismatch 1 and 2), the second kept; the fold sinks' own mismatch is the floor left |
+| `ldo:spec:load_regulation_mismatch` | 0.57 to 10.72 mV over 10 fixed-seed samples each at tt and fast_hot, 6 of 20 over 5 mV (signoff run of 2026-12-26 with the pull-up boost halved, extracted core), against 5 mV, since dcreg reads 20 us plateaus that still hold settling tails; on the draws of the core before that change, 0.70 to 10.36 mV with 5 of 20 over (signoff run of 2026-12-26 before it), and there the halved boost moves each of the 20 samples by under 0.01 mV (copies of the signoff decks with that core's netlist and four of the boost's eight output fingers tied off), so the new figures are the new draw's; over 100 samples at tt (signoff sim, 2026-12-24, the design of 2026-12-23) 0.93 to 15.93 mV with 33 over, so the spread is the design's; two attempts in doc/attempts (load_regulation_mismatch 1 and 2), the second kept; the fold sinks' own mismatch is the floor left |
 | `ci_time` | signoff run signoff/ldo.toml took 54 min on 8 cores (2026-12-23), its spec check 1461 s on 2026-12-24 with the restart fix and 3988 s with the start-up fix at -40 C and 3.0 V (a 10-sample start-up sim shared the cores for its first 16 minutes), and the clean-clone CI of the restart fix 1951 s in all and of the start-up fix 4531 s (with the datasheet's plot runs on 3 of the cores), and on 2026-12-25 the spec check 1854 s (make signoff, 31 min on 8 cores, nothing else running), and on 2026-12-26 2509 s (make signoff on 8 cores, with a signoff sim of the model bench on 2 cores beside it for part of the run) and 3254 s in a clean-clone CI of about 55 min in all with nothing else running, and with the pull-up boost halved and the row no_load_step_ripple_mismatch, whose 30 quiescent runs at fast_hot share their first 10 with main_pass_idle, 2257 s (signoff run signoff/ldo.toml of 38 min on 8 cores, with the run of signoff/ldo_core.toml and one ngspice run beside it in its first minutes) and 1964 s in a second such run of 33 min with nothing else running, and 2150 s in a clean-clone CI of 37 min in all with nothing else running, against the 30 minutes that the handover work sets for CI; the loop bench takes 186 of its 382 CPU-minutes, with three 60 us power-ups a run, and its 20 ns steps, which carry KLU through the main-pass hold latch's flip, add about a quarter to each; the restart rows add 18 runs of about 60 CPU-minutes in all (signoff sim of the restart bench at the three corners, 2026-12-24), most of it in the 1 ms off time at 20 ns steps |
 
 ### Definitions of the rows
